@@ -1,0 +1,106 @@
+* Fleischer-Laker low-Q section: pole r 0.951 at 0.0206 rad, zero at 2446 Hz, DC gain 10/7.
+* Units of 50 fF (cap_mim_m3_1, 4.85 um square) from scripts/coeffs.tcl. Top plates face the
+* virtual grounds, bottom plates the driven side.
+.subckt lapis_bq2 vdd vss inp inn outp outn v1p v1n vcmo vcmi p1 p1b p2 p2b c1 c1b c2 c2b
++ ib_a ib_b ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 cal calb osh_a osh_ab osh_b osh_bb
+
+* OTAS
+xa vdd vss gap gan v1p v1n ib_a vcmo c1 c1b c2 c2b ta4 ta3 ta2 ta1 ta0 lapis_ota
+xb vdd vss gbp gbn outp outn ib_b vcmo c1 c1b c2 c2b tb4 tb3 tb2 tb1 tb0 lapis_ota
+
+* INTEGRATING CAPACITORS
+* CA = CB = 258 units, 12.9 pF, sized for sampled kT/C
+xcap gan v1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
+xcan gap v1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
+xcbp gbn outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
+xcbn gbp outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
+
+* K1 INPUT, SWITCHED, DELAY-FREE
+* K1 = 10/258, DC gain K1/K5 = 10/7 undoes the first section
+xk1p rap k1lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
+xk1n ran k1ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
+xs1p inp k1lp p2 p2b vdd vss lapis_tg
+xs2p vcmo k1lp p1 p1b vdd vss lapis_tg
+xs1n inn k1ln p2 p2b vdd vss lapis_tg
+xs2n vcmo k1ln p1 p1b vdd vss lapis_tg
+
+* K1 INPUT, UNSWITCHED, CROSSED
+* with the switched K1 it makes the delayed input term K1 z^-1
+xk2p gap inp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
+xk2n gan inn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
+
+* K5 FEEDBACK FROM OUTPUT, SWITCHED, DELAYED
+* K5 = 7/258; shares the right-plate switches with K1
+xk5p rap k5lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7 mult=7
+xk5n ran k5ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7 mult=7
+xs5p outp k5lp p1 p1b vdd vss lapis_tg
+xs6p vcmo k5lp p2 p2b vdd vss lapis_tg
+xs5n outn k5ln p1 p1b vdd vss lapis_tg
+xs6n vcmo k5ln p2 p2b vdd vss lapis_tg
+
+* FIRST INTEGRATOR RIGHT PLATES
+xs3p rap vcmi p1 p1b vdd vss lapis_tg
+xs4p rap gan p2 p2b vdd vss lapis_tg
+xs3n ran vcmi p1 p1b vdd vss lapis_tg
+xs4n ran gap p2 p2b vdd vss lapis_tg
+
+* K4 FIRST TO SECOND INTEGRATOR, SWITCHED, DELAY-FREE
+* K4 = 29/258 sets the first integrator's peak near full scale
+xk4p rbp k4lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=29 mult=29
+xk4n rbn k4ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=29 mult=29
+xs7p v1p k4lp p2 p2b vdd vss lapis_tg
+xs8p vcmo k4lp p1 p1b vdd vss lapis_tg
+xs7n v1n k4ln p2 p2b vdd vss lapis_tg
+xs8n vcmo k4ln p1 p1b vdd vss lapis_tg
+
+* K6 DAMPING, SWITCHED, DELAY-FREE
+* K6 = 27/258 = 1/r^2 - 1
+xk6p rbp k6lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=27 mult=27
+xk6n rbn k6ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=27 mult=27
+xs9p outp k6lp p2 p2b vdd vss lapis_tg
+xs10p vcmo k6lp p1 p1b vdd vss lapis_tg
+xs9n outn k6ln p2 p2b vdd vss lapis_tg
+xs10n vcmo k6ln p1 p1b vdd vss lapis_tg
+
+* SECOND INTEGRATOR RIGHT PLATES
+xs11p rbp vcmi p1 p1b vdd vss lapis_tg
+xs12p rbp gbn p2 p2b vdd vss lapis_tg
+xs11n rbn vcmi p1 p1b vdd vss lapis_tg
+xs12n rbn gbp p2 p2b vdd vss lapis_tg
+
+* K3 INPUT TO SECOND INTEGRATOR, UNSWITCHED, CROSSED
+* K3 = 2/258 places the zero, the smallest capacitor (100 fF)
+xk3p gbp inp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mult=2
+xk3n gbn inn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mult=2
+
+* CALIBRATION SHORTS
+xsc1 gap vcmi cal calb vdd vss lapis_tg
+xsc2 gan vcmi cal calb vdd vss lapis_tg
+xsc3 gbp vcmi cal calb vdd vss lapis_tg
+xsc4 gbn vcmi cal calb vdd vss lapis_tg
+xsoa v1p v1n osh_a osh_ab vdd vss lapis_tg
+xsob outp outn osh_b osh_bb vdd vss lapis_tg
+
+* WIRE LOADS, ESTIMATED
+* Bottom plates at 1.2 fF a unit, routing 10 fF on virtual grounds and 30 fF on outputs.
+cwv1p v1p vss 340f
+cwv1n v1n vss 340f
+cwop outp vss 340f
+cwon outn vss 340f
+cwgap gap vss 10f
+cwgan gan vss 10f
+cwgbp gbp vss 10f
+cwgbn gbn vss 10f
+cwrap rap vss 5f
+cwran ran vss 5f
+cwrbp rbp vss 5f
+cwrbn rbn vss 5f
+cwk1p k1lp vss 17f
+cwk1n k1ln vss 17f
+cwk5p k5lp vss 13f
+cwk5n k5ln vss 13f
+cwk4p k4lp vss 40f
+cwk4n k4ln vss 40f
+cwk6p k6lp vss 37f
+cwk6n k6ln vss 37f
+.ends lapis_bq2
