@@ -1,0 +1,146 @@
+source [file join [file dirname [file normalize [info script]]] measure.tcl]
+
+namespace eval bench {
+    variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable period 50e-6            ;# 20 kHz clock
+    variable clock_delay 10e-6       ;# first rising clock edge
+    variable sample_offset 24e-6     ;# end of phase 1, 1 us before the falling edge
+}
+
+# SIGNOFF ENVIRONMENT
+
+# A value that signoff sets for a command bench. A missing one stops the bench.
+proc bench::env {name} {
+    if {![info exists ::env(SIGNOFF_$name)] || $::env(SIGNOFF_$name) eq ""} {
+        error "SIGNOFF_$name is not set; run this bench through signoff"
+    }
+    return $::env(SIGNOFF_$name)
+}
+
+proc bench::vdd {} {
+    env VDD
+}
+
+# Figures are printed as signoff reads them, one name and value a line.
+proc bench::figure {name value {format %.4f}} {
+    if {![measure::is_number $value]} {
+        error "figure $name has no value ('$value')"
+    }
+    puts "$name = [format $format $value]"
+}
+
+# DECKS
+
+# Project files that a deck includes, copied into the run folder with $ROOT
+# written out, because ngspice reads the co-simulation path literally.
+proc bench::local_copy {relative} {
+    variable root
+    set source [file join $root $relative]
+    set channel [open $source r]
+    set text [string map [list {$ROOT} $root] [read $channel]]
+    close $channel
+    set target [file join [env DIR] [file tail $relative]]
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
+    return $target
+}
+
+# The lines that load the corner's models and the listed cells, and the levels
+# above them that the whole circuit needs.
+proc bench::circuit_includes {} {
+    set lines [list ".include [env HEADER]" ".include [env NETLIST]"]
+    lappend lines ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    foreach file {cells/lapis_logic.spice cells/lapis_bq1.spice cells/lapis_bq2.spice cells/lapis_top.spice} {
+        lappend lines ".include [local_copy $file]"
+    }
+    join $lines \n
+}
+
+# Instants of the output samples (end of phase 1) of clock cycles first..last.
+proc bench::sample_times {first last} {
+    variable period
+    variable clock_delay
+    variable sample_offset
+    set times {}
+    for {set n $first} {$n <= $last} {incr n} {
+        lappend times [expr {$clock_delay + $n * $period + $sample_offset}]
+    }
+    return $times
+}
+
+# Time of the rising clock edge that opens cycle n.
+proc bench::edge_time {n} {
+    variable period
+    variable clock_delay
+    expr {$clock_delay + $n * $period}
+}
+
+# Whole-circuit testbench: supply, clock with real edges through a source
+# resistance, reset, differential input through 10 kOhm a side, 2 pF a side of
+# ADC load. input_p and input_n are source specifications around the 0.9 V
+# common mode. Reset is released 10 us into cycle release_cycle.
+proc bench::top_deck {name input_p input_n release_cycle stop_cycle saves {extra ""}} {
+    variable period
+    variable clock_delay
+    set vdd [vdd]
+    set release [expr {[edge_time $release_cycle] + 10e-6}]
+    set stop [expr {[edge_time $stop_cycle]}]
+    set deck [file join [env DIR] $name.sp]
+    set channel [open $deck w]
+    puts $channel "* LAPIS whole circuit, $name
+[circuit_includes]
+
+* SUPPLY AND CONTROL
+vsupply vdd 0 {vdd}
+vclock clock_source 0 pulse(0 {vdd} $clock_delay 5n 5n [expr {$period / 2.0 - 5e-9}] $period)
+rclock clock_source clk 1k
+vreset reset_source 0 pwl(0 {vdd} $release {vdd} [expr {$release + 5e-9}] 0)
+rreset reset_source reset 1k
+
+* INPUT THROUGH 10 KOHM A SIDE
+vinp source_p 0 $input_p
+vinn source_n 0 $input_n
+rinp source_p inp 10k
+rinn source_n inn 10k
+
+* ADC LOAD
+cloadp outp 0 2p
+cloadn outn 0 2p
+
+xdut vdd 0 inp inn outp outn clk reset cal_done lapis_top
+$extra
+.control
+set num_threads=1
+tran 100n $stop 0 1u
+wrdata $name.txt $saves
+.endc
+.end"
+    close $channel
+    return $deck
+}
+
+# SIMULATION
+
+# Run ngspice on a deck in the run folder. Any error, abort or missing output
+# fails the bench, since a figure from a broken run is no figure.
+proc bench::ngspice {deck} {
+    set log [file rootname $deck].log
+    set started [clock milliseconds]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: } {(?m)^Unable to open}} {
+        if {[regexp -- $pattern $text line]} {
+            error "ngspice failed on $deck: [string range [lindex [regexp -inline -- "$pattern.*" $text] 0] 0 200]"
+        }
+    }
+    if {$status} {
+        error "ngspice exited with an error on $deck: $message"
+    }
+    set cpu ""
+    regexp {Total elapsed time \(seconds\) =\s*(\S+)} $text -> cpu
+    regexp {Total analysis time \(seconds\) =\s*(\S+)} $text -> cpu
+    return [list $log $cpu [expr {([clock milliseconds] - $started) / 1000.0}]]
+}
