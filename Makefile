@@ -6,9 +6,12 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim lint test-seq clean
+.PHONY: all cosim lint test-seq test coeffs sim blocks check clean
 
 all: cosim test-seq
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+WHOLE   := atten passband idd
 
 # SEQUENCER CO-SIMULATION
 # vlnggen names its library after the first .v argument and writes it in the current folder.
@@ -37,5 +40,31 @@ $(BUILD)/seq/lapis_seq_tb.vvp: $(SEQ_RTL) $(SEQ_TB)
 	mkdir -p $(BUILD)/seq
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(SEQ_TB) $(SEQ_RTL)
 
+# MEASUREMENT AND COEFFICIENT TESTS
+test:
+	tclsh tests/all.tcl
+
+coeffs:
+	tclsh scripts/coeffs.tcl
+
+# WHOLE FILTER AT TT
+sim: cosim
+	for bench in $(WHOLE); do \
+		signoff sim signoff/lapis.toml $$bench --corner tt --out $(BUILD)/sim/$$bench || exit 1; \
+	done
+
+# BLOCK BENCHES
+# The review's block checks, outside sign-off, at the corners given.
+BLOCK_BENCHES := ota_block ota_trim tg_ron cmp
+blocks:
+	for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
+		signoff sim benches/blocks.toml $$bench --corner $$corner --out $(BUILD)/blocks/$$bench-$$corner || exit 1; \
+	done; done
+
+# CONTINUOUS INTEGRATION
+check: cosim test-seq test
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
 clean:
-	rm -rf $(COSIM_DIR) $(BUILD)/seq
+	rm -rf $(COSIM_DIR) $(BUILD)/seq $(BUILD)/sim $(BUILD)/blocks
