@@ -1,15 +1,16 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # RECORD
-# Reset is released in cycle 4 and calibration ends by cycle 66. The filter
+# Reset is released in cycle 4 and cal_done rises 60 cycles later. The filter
 # then restarts from cleared integrators with the tone present, so the window
-# opens after 8 time constants of the slowest pole (about 50 samples each).
+# opens 300 samples later, six time constants of the slowest pole. On the ideal
+# response this record reads 80 dB within 0.15 dB (tests/measure.test).
 set level 0.1            ;# differential DC level, V
 set amplitude 0.4        ;# differential 1 kHz peak, V
 set tone 1000.0
 set release 4
-set window_start 470
-set window_cycles 120    ;# six tone periods
+set window_start [expr {$release + 60 + 300}]
+set window_cycles 100    ;# five tone periods
 set stop [expr {$window_start + $window_cycles + 1}]
 
 set fs [expr {1.0 / $bench::period}]

@@ -1,10 +1,12 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # RECORD
-# The filter runs with mid-scale trims while reset is held, long enough for the
-# raw offset to settle, then calibrates and runs again from cleared integrators.
+# The filter runs with mid-scale trims while reset is held for three time
+# constants of the slowest pole (about 50 samples each), then calibrates and
+# runs again from cleared integrators for 4.6 time constants, within 1% of its
+# settled offset.
 set release 150
-set stop 470
+set stop [expr {$release + 60 + 232}]
 set average 20           ;# cycles averaged for each offset
 set vdd [bench::vdd]
 

@@ -23,11 +23,14 @@ cloadn outn 0 2p
 
 xdut vdd 0 inp inn outp outn clk reset cal_done lapis_top
 
+* Solver settings as in the whole-circuit benches of scripts/bench.tcl.
+.option klu reltol=1e-3 trtol=20 chgtol=1e-13 method=trap
+
 * Calibration ends near 3.2 ms, so 20 periods from 3.5 ms are filtering.
 .control
 set num_threads=1
 save vsupply#branch cal_done
-tran 100n 4.51m 0 1u
+tran 100n 4.51m 0 5u
 meas tran done find v(cal_done) at=3.5m
 meas tran isupply avg i(vsupply) from=3.51m to=4.51m
 let idd_ua = -isupply * 1e6

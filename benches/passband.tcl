@@ -8,7 +8,7 @@ set level 0.25
 set amplitude 0.3
 set tone 100.0
 set release 4
-set window_start 470
+set window_start [expr {$release + 60 + 300}]
 set window_cycles 400
 set stop [expr {$window_start + $window_cycles + 1}]
 

@@ -54,15 +54,17 @@ test tone-garbled {a sample that is no number fails} -body {
 } -returnCodes error -match glob -result {*not a number*}
 
 # IDEAL 80 DB RESPONSE RESTARTED AT SAMPLE 0
-foreach {name phase} [list sine [expr {-acos(-1.0) / 2.0}] cosine 0.0] {
-    test ideal-80dB-$name "ideal inverse-Chebyshev at 1 kHz, tone from sample 0 ($name), reads 80 dB" -match near -body {
+# The record of the attenuation bench: DC level and tone from sample 0, window
+# of 100 samples from sample 300.
+foreach {name phase level} [list sine [expr {-acos(-1.0) / 2.0}] 0.1 cosine 0.0 -0.1] {
+    test ideal-80dB-$name "ideal inverse-Chebyshev at 1 kHz, tone and DC level from sample 0 ($name), reads 80 dB" -match near -body {
         set omega_s [filter::prewarp 1000.0 $fs]
         lassign [filter::inverse_chebyshev 4 $omega_s 80.0] poles zeros
         set targets [filter::pair_sections [lmap p $poles {filter::bilinear $p $fs}] [lmap z $zeros {filter::bilinear $z $fs}]]
         set sections [list [filter::section_coefficients {*}[lindex $targets 0] 0.7 0.05] \
                            [filter::section_coefficients {*}[lindex $targets 1] [expr {1.0 / 0.7}] 0.05]]
-        set output [filter::simulate $sections [tone_record 800 $fs 1000.0 0.4 $phase]]
-        lassign [measure::tone [lrange $output 400 end] $fs 1000.0] amplitude
+        set output [filter::simulate $sections [tone_record 400 $fs 1000.0 0.4 $phase $level]]
+        lassign [measure::tone [lrange $output 300 end] $fs 1000.0] amplitude
         expr {-[measure::db [expr {$amplitude / 0.4}]]}
     } -result {80.0 0.5}
 }
