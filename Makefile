@@ -6,7 +6,7 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim lint test-seq test coeffs sim blocks check clean
+.PHONY: all cosim lint test-seq test coeffs sim blocks sweep check clean
 
 all: cosim test-seq
 
@@ -60,6 +60,16 @@ blocks:
 	for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 		signoff sim benches/blocks.toml $$bench --corner $$corner --out $(BUILD)/blocks/$$bench-$$corner || exit 1; \
 	done; done
+
+# EVERY BENCH AT EVERY CORNER
+# The simulations of sign-off, one bench and corner a run, four runs of two
+# cores at a time. Passband and supply current run at tt only, as their rows do.
+SWEEP := $(foreach c,tt ss_cold ff_hot,cal:$(c) atten:$(c) noise:$(c) clocks:$(c) stability:$(c) startup:$(c)) passband:tt idd:tt
+sweep: cosim
+	mkdir -p $(BUILD)/sweep
+	printf '%s\n' $(SWEEP) | xargs -P 4 -I{} sh -c 'b=$${1%%:*}; c=$${1##*:}; \
+		signoff sim signoff/lapis.toml $$b --corner $$c -j 2 --out $(BUILD)/sweep/$$b-$$c > $(BUILD)/sweep/$$b-$$c.log 2>&1; \
+		echo "$$b $$c exit $$?"' _ {}
 
 # CONTINUOUS INTEGRATION
 check: cosim test-seq test
