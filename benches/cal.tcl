@@ -5,8 +5,18 @@ source [file join [file dirname [file normalize [info script]]] .. scripts bench
 # constants of the slowest pole (about 50 samples each), then calibrates and
 # runs again from cleared integrators for 4.6 time constants, within 1% of its
 # settled offset.
-set release 150
-set stop [expr {$release + 60 + 232}]
+# With the argument cold, reset is released at the first clock edge after a DC
+# start with the clock stopped, where the CMFB has held no charge and the OTA
+# outputs sit at the rail. That record is too short for the output offset and
+# reads the residuals and decisions only.
+set cold [expr {[lindex $argv 0] eq "cold"}]
+if {$cold} {
+    set release 0
+    set stop [expr {$release + 60 + 40}]
+} else {
+    set release 150
+    set stop [expr {$release + 60 + 232}]
+}
 set average 20           ;# cycles averaged for each offset
 set vdd [bench::vdd]
 
@@ -30,7 +40,10 @@ puts "CPU $cpu s for $stop cycles"
 # OFFSETS
 # Output offsets are magnitudes, taken before any worst pick.
 set out [difference 0 1]
-set raw [measure::mean [measure::sample $times $out [bench::sample_times [expr {$release - $average}] [expr {$release - 1}]]]]
+set raw 0.0
+if {!$cold} {
+    set raw [measure::mean [measure::sample $times $out [bench::sample_times [expr {$release - $average}] [expr {$release - 1}]]]]
+}
 set trimmed [measure::mean [measure::sample $times $out [bench::sample_times [expr {$stop - $average}] [expr {$stop - 1}]]]]
 
 # Residual input offset of each OTA, settled, at the end of phase 2.
@@ -96,8 +109,10 @@ puts "latch decisions $decisions of 20"
 incr undecided [expr {abs(20 - $decisions)}]
 
 # FIGURES
-bench::figure offset_raw_mv [expr {abs(1000.0 * $raw)}]
-bench::figure offset_mv [expr {abs(1000.0 * $trimmed)}]
+if {!$cold} {
+    bench::figure offset_raw_mv [expr {abs(1000.0 * $raw)}]
+    bench::figure offset_mv [expr {abs(1000.0 * $trimmed)}]
+}
 bench::figure ota_residual_mv [measure::worst max $residuals -magnitude]
 bench::figure cal_cycles $cycles %d
 bench::figure undecided $undecided %d

@@ -71,15 +71,43 @@ set target_b [lindex $targets [lindex $order_list 1]]
 lassign $int_range low high
 set coarse [filter::log_grid 1.0 $f_top 50]
 
+# The candidate with the fewest units among those within the tolerance, which
+# is widened until one qualifies.
 proc choose {candidates tolerance} {
-    set best {}
-    foreach candidate $candidates {
-        lassign $candidate err total
-        if {$err <= $tolerance && ($best eq "" || $total < [lindex $best 1])} {
-            set best $candidate
-        }
+    if {![llength $candidates]} {
+        error "no candidate keeps every OTA output within full scale"
     }
-    return $best
+    while 1 {
+        set best {}
+        foreach candidate $candidates {
+            lassign $candidate err total
+            if {$err <= $tolerance && ($best eq "" || $total < [lindex $best 1])} {
+                set best $candidate
+            }
+        }
+        if {$best ne ""} {
+            return $best
+        }
+        set tolerance [expr {$tolerance * 1.5}]
+    }
+}
+
+# Largest output and first-integrator gains of a section over the grid, with
+# the sections before it in front.
+proc node_peaks {before coeffs grid fs} {
+    set v1 0.0
+    set out 0.0
+    foreach f $grid {
+        set theta [expr {2.0 * $filter::pi * $f / $fs}]
+        set h {1.0 0.0}
+        foreach section $before {
+            set h [filter::cmul $h [lindex [filter::section_response $section $theta] 0]]
+        }
+        lassign [filter::section_response $coeffs $theta] hs vs
+        set v1 [expr {max($v1, [filter::cabs [filter::cmul $h $vs]])}]
+        set out [expr {max($out, [filter::cabs [filter::cmul $h $hs]])}]
+    }
+    list $out $v1
 }
 
 proc total_units {units} {
@@ -95,28 +123,21 @@ for {set n $low} {$n <= $high} {incr n} {
     if {[catch {filter::section_error $coeffs $target_a} err]} {
         continue
     }
-    lassign [filter::section_peaks $coeffs $coarse $fs] h v
-    if {max($h, $v) > 1.0} {
+    if {[tcl::mathfunc::max {*}[node_peaks {} $coeffs $coarse $fs]] > 1.0} {
         continue
     }
     lappend candidates [list $err [total_units $units] $units]
 }
-set tolerance $section_tolerance
-while {[set best [choose $candidates $tolerance]] eq ""} {
-    set tolerance [expr {$tolerance * 1.5}]
-}
-lassign $best err_a total_a units_a
+lassign [choose $candidates $section_tolerance] err_a total_a units_a
 
 # Second section: K1 over K5 must be exactly the inverse of the first
 # section's ratio, so the DC gain of the cascade is one whatever else rounds.
 set n1a [dict get $units_a n1]
 set n5a [dict get $units_a n5]
-set common [expr {$n1a}]
+set common $n1a
 set other $n5a
 while {$other} {
-    set t [expr {$common % $other}]
-    set common $other
-    set other $t
+    lassign [list $other [expr {$common % $other}]] common other
 }
 set p [expr {$n5a / $common}]
 set q [expr {$n1a / $common}]
@@ -133,26 +154,13 @@ for {set k 1} {$k <= 4} {incr k} {
         if {[catch {filter::section_error $coeffs $target_b} err]} {
             continue
         }
-        set v1 0.0
-        set out 0.0
-        foreach f $coarse {
-            set theta [expr {2.0 * $filter::pi * $f / $fs}]
-            set ha [lindex [filter::section_response [filter::units_coefficients $units_a] $theta] 0]
-            lassign [filter::section_response $coeffs $theta] hb vb
-            set v1 [expr {max($v1, [filter::cabs [filter::cmul $ha $vb]])}]
-            set out [expr {max($out, [filter::cabs [filter::cmul $ha $hb]])}]
-        }
-        if {max($v1, $out) > 1.0} {
+        if {[tcl::mathfunc::max {*}[node_peaks [list [filter::units_coefficients $units_a]] $coeffs $coarse $fs]] > 1.0} {
             continue
         }
         lappend candidates [list $err [total_units $units] $units]
     }
 }
-set tolerance $section_tolerance
-while {[set best [choose $candidates $tolerance]] eq ""} {
-    set tolerance [expr {$tolerance * 1.5}]
-}
-lassign $best err_b total_b units_b
+lassign [choose $candidates $section_tolerance] err_b total_b units_b
 
 # REALISED RESPONSE
 set real_a [filter::units_coefficients $units_a]
@@ -162,20 +170,8 @@ set stop_min Inf
 foreach f [filter::log_grid $f_stop $f_top 200] {
     set stop_min [expr {min($stop_min, -[filter::cascade_db $sections $f $fs])}]
 }
-set peaks {}
-set out_a 0.0
-set v1_b 0.0
-set v1_a 0.0
-set out_b 0.0
-foreach f $grid {
-    set theta [expr {2.0 * $filter::pi * $f / $fs}]
-    lassign [filter::section_response $real_a $theta] ha va
-    lassign [filter::section_response $real_b $theta] hb vb
-    set v1_a [expr {max($v1_a, [filter::cabs $va])}]
-    set out_a [expr {max($out_a, [filter::cabs $ha])}]
-    set v1_b [expr {max($v1_b, [filter::cabs [filter::cmul $ha $vb]])}]
-    set out_b [expr {max($out_b, [filter::cabs [filter::cmul $ha $hb]])}]
-}
+lassign [node_peaks {} $real_a $grid $fs] out_a v1_a
+lassign [node_peaks [list $real_a] $real_b $grid $fs] out_b v1_b
 
 puts ""
 puts "realised cascade:"

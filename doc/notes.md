@@ -13,3 +13,31 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **Stale outputs after an ngspice reset.** The d_cosim shim reports only outputs that differ from a static copy, and that copy survives `reset`. A second transient in one session started with run low and every short closed. The co-simulation shell now holds its output vector at zero until the first rising clock edge, which refreshes the copy. Every run therefore sits in the all-zero safe state until the clock starts.
 - **A failed Verilator build exits 0.** `ngspice vlnggen` took `--top-module` as its own option, Verilator failed and ngspice still returned 0. Only the two source files are passed, and the Makefile checks that the library exists before it renames it.
 - **Library name.** vlnggen names the library after its first `.v` argument, so the `.v` shell goes first and the Makefile renames the result.
+
+## OTA and bias
+
+- **Current copies 25% low.** Single-finger W 40 sources copied from a W 4 reference came out 25% low because of the kit's narrow-width bins, which gave a 17 mV output common-mode error. All mirrors now use unit devices of equal finger width, and the references are cascoded so that they see the copies' Vds.
+- **Trim step changed by 1.5 over temperature.** Narrow (W 0.42) DAC units overcompensated and wide (W 1) units went the other way. The DAC reference now mixes three narrow and one wide PMOS from ib into an NMOS reference, and the step stays within 3% from -40 C to 85 C at tt (benches/ota_trim.sp). This rests on the kit's width bins, so it is re-checked whenever the models change.
+- **Offset sigma 1.04 mV.** The lvt pair mismatch is 9 to 10 mV um, about twice the first estimate, and the output PMOS sources added to it. The pair is now W 240 / L 2 a side and the sources L 8, for 0.84 mV over 60 samples.
+- **Start-up kick left on.** The start-up pull-up drew 0.2 to 0.5 uA and kept the kick partly on, so ib came out at 0.9 uA. The pull-up is now gated by the core's NMOS gate and the device that ends the kick is stronger.
+- **CTAT loop out of headroom at ss_cold.** Its pfet_01v8 diode needed 1.24 V of Vsg at -40 C and 1.62 V. It is now an lvt diode.
+- **Slow vcmi.** vcmi took over 7 us to settle after a 1 pF step through its 345 kOhm drop resistor. The replica now runs at 2.9 uA with a 99 kOhm drop and 2 pF of bypass, and settles in 2 us.
+- **Integrator stuck after railed-low outputs.** Recovering the common mode from railed-low outputs dragged the inputs up by 0.4 to 0.7 V, starved the tail, and left the integrator at -0.39 V of common mode. The CMFB sense node now leaks low so that the outputs start high, and the fixed sinks (3.5 uA) sit below the output sources (4.5 uA), so the CMFB keeps control with the pair off.
+- **Antiphase AC source ignored.** `alter ... acphase=180` is not applied by ngspice, so the loop-gain results were wrong. The stability bench uses `acmag=-1`.
+- **Phase margin read 447.7 degrees.** A phase-unwrap offset; the margin is folded back into +-180 degrees.
+
+## Switches, clocks and latch
+
+- **Numerical ringing on clock edges.** Trapezoidal steps of several ns along the gap ramp jumped across the 3 ns driver edges, which gave 0.1 V of ringing and a gap 20% low. The clocks bench uses gear with trtol 1, which agrees with tighter settings within 0.1 ns.
+- **Gap of 3.6 ns at ff_hot.** The first generator had short logic and a small ramp. It was rebuilt around one slow NOR ramp a phase (below) for 17 ns at ff_hot.
+- **Latch offset followed its last decision.** A NAND set-reset latch loaded the StrongARM outputs unequally with its held state, so the offset read -9.8 mV. Inverters on both outputs now feed a NOR latch, and the nominal offset is under 0.1 mV.
+- **Run latch not overwritten.** With keepers at L 2 the second run latch held its state at tt, and p1 gave five pulses instead of three. The keepers are L 8.
+- **Slow turn-on edges.** A MOS capacitor on the gap ramp has its largest capacitance above Vt, so the ramp was slowest where it crosses the driver threshold, and the edges took 11 ns at ss_cold. The capacitor was removed and the weak pull-up lengthened to L 12, for 6 ns.
+- **No model at L 30 um.** nfet_01v8 has no bin there ("could not find a valid modelname"); lengths stay at 12 um or less.
+
+## Whole circuit
+
+- **14 s of CPU a clock cycle.** The first whole-circuit transient (678 transistors, gear, reltol 1e-4, 1 us largest step) took 14 s a cycle against a budget of 1.5 s. Nearly all time points fell in the first 75 ns after each clock edge, and device evaluation took three quarters of the time. We moved to KLU, reltol 1e-3, looser truncation error (trtol 20, chgtol 1e-13), the trapezoidal method and a 5 us largest step, which agreed with gear within 10 uV on 150 cycles of sampled output. The clock generator went from eight switching stages a edge to three and from 68 to 42 transistors, and the calibration multiplexer from 44 to 28. The cycle now costs about 2.5 s; the records were cut to what settling needs.
+- **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
+- **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
+- **Noise spectra not found.** The number in a noise plot's name depends on every plot made before it, so `setplot noise1` failed. The bench takes the plot before the integrated one with `setplot previous`.
