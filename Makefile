@@ -6,7 +6,7 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim lint test-seq test coeffs sim blocks sweep check clean
+.PHONY: all cosim lint test-seq test coeffs sim blocks cpu sweep check clean
 
 all: cosim test-seq
 
@@ -60,6 +60,13 @@ blocks:
 	for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 		signoff sim benches/blocks.toml $$bench --corner $$corner --out $(BUILD)/blocks/$$bench-$$corner || exit 1; \
 	done; done
+
+# CPU OF ONE CLOCK CYCLE
+# Twenty cycles of the whole circuit, alone on the machine for a fair figure.
+cpu: cosim
+	for corner in tt ss_cold; do \
+		signoff sim benches/blocks.toml cpu --corner $$corner -j 1 --out $(BUILD)/cpu/$$corner || exit 1; \
+	done
 
 # EVERY BENCH AT EVERY CORNER
 # The simulations of sign-off, one bench and corner a run, four runs of two
