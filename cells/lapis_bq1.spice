@@ -1,8 +1,9 @@
-* Fleischer-Laker low-Q section: pole r 0.980 at 0.0496 rad, zero at 1070 Hz, DC gain 7/10.
-* Units of 50 fF (cap_mim_m3_1, 4.85 um square) from scripts/coeffs.tcl. Top plates face the
-* virtual grounds, bottom plates the driven side.
 .subckt lapis_bq1 vdd vss inp inn outp outn v1p v1n vcmo vcmi p1 p1b p2 p2b c1 c1b c2 c2b
 + ib_a ib_b ta4 ta3 ta2 ta1 ta0 tb4 tb3 tb2 tb1 tb0 cal calb osh_a osh_ab osh_b osh_bb
+
+* Section: pole r 0.980 at 0.0496 rad, zero at 1070 Hz, DC gain 7/10.
+* Units of 50 fF (cap_mim_m3_1, 4.85 um square) from scripts/coeffs.tcl. Top plates face the
+* virtual grounds, bottom plates the driven side.
 
 * OTAS
 xa vdd vss gap gan v1p v1n ib_a vcmo c1 c1b c2 c2b ta4 ta3 ta2 ta1 ta0 lapis_ota

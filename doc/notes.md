@@ -41,3 +41,7 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
 - **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
 - **Noise spectra not found.** The number in a noise plot's name depends on every plot made before it, so `setplot noise1` failed. The bench takes the plot before the integrated one with `setplot previous`.
+
+## Calibration
+
+- **Residual of 0.62 mV at ff_hot, sample 4 (first attempt).** The cal bench at ff_hot left ota1 of mismatch sample 4 with a residual input offset of 0.615 mV in filter operation, against 0.5 mV, and the output offset barely moved (1.98 mV raw, 1.97 mV trimmed, still within the 4 mV row). Its latch decisions were 01111, the code the nominal circuit reaches, so the calibration saw almost no offset where the filter sees 0.6 mV. Across the twelve samples the residuals lean negative (about -0.25 mV), which points at a difference between the two conditions: the trims are decided with every switch idle and the output short just released, while in the filter the switches inject charge into the virtual grounds each cycle and their mismatch adds an offset that calibration never sees. The cold-start run of the same sample misses too (0.96 mV). Not fixed yet; candidates are deciding the trims with the switch phases running on a held input, and smaller or compensated switches at the virtual grounds. Both rows stand in signoff/pending.
