@@ -41,7 +41,7 @@ runs; "met" means its figure holds at every corner where it runs.
      - serious
      - The cal bench reads each OTA's residual input offset; project row at most 0.5 mV.
      - cal.ota_residual_mv, row ota_residual.
-     - exists
+     - exists; met at tt and ss_cold, missed at ff_hot in one sample (0.62 mV), pending
    * - R5
      - The trim step follows gm, which changes by 1.54 from -40 C to 85 C.
      - serious
@@ -71,7 +71,7 @@ runs; "met" means its figure holds at every corner where it runs.
      - moderate
      - All-zero outputs are the safe state; bridge thresholds from {vdd}; undecided latch samples counted.
      - cal.undecided (row latch_undecided), cal.first_edge_out_mv.
-     - exists; raw offset after 150 and 300 cycles not run
+     - exists, met (no undecided sample, OTA outputs within 0.23 mV at the first edge); raw offset after 150 and 300 cycles not run
    * - R10
      - gap_ns read only p1 and p2, so a p1b taken ahead of the latch could overlap p2.
      - moderate
@@ -107,7 +107,7 @@ runs; "met" means its figure holds at every corner where it runs.
      - serious
      - 16 cycles with every short closed and the CMFB clocked before the first trial, 60 cycles in all.
      - rtl/lapis_seq.sv and tests/seq; a mismatch run from discharged CMFB capacitors with immediate reset release.
-     - fixed; cal_cold bench, rows cold_start_residual and cold_start_undecided
+     - sequence fixed; cold start met at tt and ss_cold, residual missed at ff_hot in one sample (0.96 mV), pending
    * - S3
      - gap_ns can pass while gates of opposite phases conduct together.
      - moderate

@@ -23,7 +23,31 @@ Two Fleischer-Laker biquads in cascade hold two fully differential folded-cascod
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (transistor netlists with estimated wire loads, no layout yet), simulated by `signoff sim signoff/lapis.toml BENCH --corner CORNER`, one bench and corner a run, as `make sweep` does, on the tree of 20 December 2026. Mismatch rows give the worst of four fixed-seed samples. The dynamic range is an estimate from .noise and sampled kT/C, labelled so by its bench.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Attenuation at 1 kHz (atten_1k) | at least 60 dB | 79.80 dB | 79.96 dB | 79.90 dB | atten |
+| DC gain (dc_gain) | -0.3 to 0.3 dB | -0.012 dB | -0.007 dB | -0.011 dB | atten |
+| Gain at 100 Hz (passband_100) | -0.3 to 0.3 dB | -0.050 dB | | | passband |
+| Output offset after calibration (offset) | at most 4 mV | 1.29 mV | 1.37 mV | 1.97 mV | cal |
+| Output offset before trim (offset_before) | reported | 4.21 mV | 4.00 mV | 4.09 mV | cal |
+| Cycles from reset release to cal_done (cal_cycles) | at most 64 | 60 | 60 | 60 | cal |
+| Largest OTA residual after calibration (ota_residual) | at most 0.5 mV | 0.38 mV | 0.42 mV | 0.62 mV, missed | cal |
+| Undecided latch samples (latch_undecided) | 0 | 0 | 0 | 0 | cal |
+| Largest OTA residual after a cold start (cold_start_residual) | at most 0.5 mV | 0.38 mV | 0.42 mV | 0.96 mV, missed | cal_cold |
+| Dynamic range, estimate (dyn_range) | at least 72 dB | 78.2 dB | 79.7 dB | 76.9 dB | noise |
+| Supply current (supply_current) | at most 150 uA | 101.7 uA | | | idd |
+| Phase gap (phase_gap) | at least 5 ns | 24.7 ns | 38.6 ns | 17.2 ns | clocks |
+| Gap between gates of opposite phases (switch_phase_gap) | at least 5 ns | 24.0 ns | 38.0 ns | 16.5 ns | clocks |
+| OTA phase margin, -40/27/85 C (ota_phase_margin) | at least 60 deg | 88.8 deg | 90.3 deg | 87.4 deg | stability |
+| CMFB phase margin, -40/27/85 C (cmfb_phase_margin) | at least 45 deg | 85.4 deg | 82.8 deg | 86.6 deg | stability |
+| Bias settling, -40/27/85 C (bias_startup) | at most 100 us | 1.7 us | 2.3 us | 1.2 us | startup |
+| Reference current, -40/27/85 C (bias_alive) | at least 0.1 uA | 0.51 uA | 0.46 uA | 0.59 uA | startup |
+
+The attenuation stretch row (70 dB) is met at every corner; the dynamic-range stretch row (80 dB) is not. The two residual rows miss at ff_hot in one mismatch sample and stand in `signoff/pending` with the model, the logic's bench and flow, the drawn first biquad and the planted faults, none of which are built yet. doc/design_review.rst lists the review findings with the test that covers each, and doc/notes.md the design failures met.
+
+The whole circuit holds 562 transistors. CPU_LINE
 
 ## Use
 
