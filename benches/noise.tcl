@@ -75,21 +75,35 @@ foreach cell $cells u $units {
                 }
             }
             lappend lines "c${n}_wire$side ${n}_o$side 0 $wire"
-            lappend lines "r${n}_dc$side ${n}_g$side vcmi 1e9 noisy=0"
         }
+        # A servo through an inductor acts at DC only and moves the two input
+        # levels apart until the differential output is zero.
+        lappend lines "e${n}_servo ${n}_sx 0 vol='-10*(v(${n}_op)-v(${n}_on))'"
+        lappend lines "l${n}_servo ${n}_sx ${n}_sf 1e6"
+        lappend lines "c${n}_servo ${n}_sf 0 1"
+        lappend lines "e${n}_dp ${n}_dp 0 vol='v(vcmi)+v(${n}_sf)/2'"
+        lappend lines "e${n}_dn ${n}_dn 0 vol='v(vcmi)-v(${n}_sf)/2'"
+        lappend lines "r${n}_dcp ${n}_dp ${n}_gp 1e9 noisy=0"
+        lappend lines "r${n}_dcn ${n}_dn ${n}_gn 1e9 noisy=0"
         lappend lines "e${n}_cm ${n}_cq 0 vol='(v(${n}_op)+v(${n}_on))/2-v(vcmo)+v(x$n.vbn)'"
         lappend lines "r${n}_cm ${n}_cq x$n.cmc 1e9 noisy=0"
     }
 }
 set unit_size [dict get [lindex $units 0] size]
 
-# Each noise analysis makes two plots, spectra first, so the k-th spectra are
-# in plot noise(2k-1).
+set op_lines {}
+for {set k 1} {$k <= 4} {incr k} {
+    lappend op_lines "echo \"op ota$k = \$&v(ota${k}_gp) \$&v(ota${k}_gn) \$&v(ota${k}_op) \$&v(ota${k}_on)\""
+}
+
+# Each noise analysis leaves its integrated plot current, with its spectra in
+# the plot before it.
 set analyses {}
 for {set k 1} {$k <= 4} {incr k} {
-    lappend analyses "alter vtest$k acmag = 1" "ac dec 20 1 1e9" "wrdata gain$k.txt vdb(ota${k}_op, ota${k}_on)" \
+    set dir [bench::env DIR]
+    lappend analyses "alter vtest$k acmag = 1" "ac dec 20 1 1e9" "wrdata [file join $dir gain$k.txt] vdb(ota${k}_op, ota${k}_on)" \
         "noise v(ota${k}_op, ota${k}_on) vtest$k dec 20 1 1e8" \
-        "wrdata inoise$k.txt noise[expr {2 * $k - 1}].inoise_spectrum" "alter vtest$k acmag = 0"
+        "setplot previous" "wrdata [file join $dir inoise$k.txt] inoise_spectrum" "alter vtest$k acmag = 0"
 }
 
 set deck [file join [bench::env DIR] noise.sp]
@@ -119,13 +133,7 @@ set num_threads=1
 op
 echo \"vcmo = \$&v(vcmo)\"
 echo \"vcmi = \$&v(vcmi)\"
-foreach k 1 2 3 4
-  let gp = v(ota{\$k}_gp)
-  let gn = v(ota{\$k}_gn)
-  let op = v(ota{\$k}_op)
-  let on = v(ota{\$k}_on)
-  echo \"op ota\$k = \$&gp \$&gn \$&op \$&on\"
-end
+[join $op_lines \n]
 ac lin 1 1e6 1e6
 let c_unit = mag(i(vunit)) / (2 * pi * 1e6)
 echo \"c_unit = \$&c_unit\"

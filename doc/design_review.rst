@@ -6,7 +6,9 @@ worked concrete cases through the plan by hand; the second (S1 to S4) came
 later from a reading of the plan and the specification. The table gives each
 failing case, its severity, the fix and the test or run that covers it, with
 its state in this tree. "Exists" means the test or run is in the project and
-runs; "met" means its figure holds at every corner where it runs.
+runs; "met" means its figure holds at every corner where it runs. Figures come
+from the schematic, in the runs of `make sweep` and `make blocks` of
+20 December 2026.
 
 .. list-table::
    :header-rows: 1

@@ -141,11 +141,11 @@ proc bench::solver_options {} {
 proc bench::ngspice {deck} {
     set log [file rootname $deck].log
     set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    set status [catch {exec ngspice -b $deck >& $log} message]
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    foreach pattern {{(?m)^\s*(Error|ERROR|Fatal)\b} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: } {(?m)^Unable to open}} {
+    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\y} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: } {(?m)^Unable to open}} {
         if {[regexp -- $pattern $text line]} {
             error "ngspice failed on $deck: [string range [lindex [regexp -inline -- "$pattern.*" $text] 0] 0 200]"
         }
