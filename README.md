@@ -47,7 +47,7 @@ Every figure below comes from the schematic (transistor netlists with estimated 
 
 The attenuation stretch row (70 dB) is met at every corner; the dynamic-range stretch row (80 dB) is not. The two residual rows miss at ff_hot in one mismatch sample and stand in `signoff/pending` with the model, the logic's bench and flow, the drawn first biquad and the planted faults, none of which are built yet. doc/design_review.rst lists the review findings with the test that covers each, and doc/notes.md the design failures met.
 
-The whole circuit holds 562 transistors. CPU_LINE
+The whole circuit holds 620 transistors. One clock cycle costs 2.41 s of CPU at tt and 2.54 s at ss_cold with the solver settings of the whole-circuit benches (`make cpu`, twenty cycles on the schematic, on a quiet machine), above the plan's 1.5 s. The sign-off run takes about 58 minutes on 8 cores.
 
 ## Use
 

@@ -37,7 +37,7 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 
 ## Whole circuit
 
-- **14 s of CPU a clock cycle.** The first whole-circuit transient (678 transistors, gear, reltol 1e-4, 1 us largest step) took 14 s a cycle against a budget of 1.5 s. Nearly all time points fell in the first 75 ns after each clock edge, and device evaluation took three quarters of the time. We moved to KLU, reltol 1e-3, looser truncation error (trtol 20, chgtol 1e-13), the trapezoidal method and a 5 us largest step, which agreed with gear within 10 uV on 150 cycles of sampled output. The clock generator went from eight switching stages an edge to three and from 68 to 42 transistors, and the calibration multiplexer from 44 to 28. The cycle now costs about 2.5 s; the records were cut to what settling needs.
+- **14 s of CPU a clock cycle.** The first whole-circuit transient (678 transistors, gear, reltol 1e-4, 1 us largest step) took 14 s a cycle against a budget of 1.5 s. Nearly all time points fell in the first 75 ns after each clock edge, and device evaluation took three quarters of the time. We moved to KLU, reltol 1e-3, looser truncation error (trtol 20, chgtol 1e-13), the trapezoidal method and a 5 us largest step, which agreed with gear within 10 uV on 150 cycles of sampled output. The clock generator went from eight switching stages an edge to three and from 68 to 42 transistors, and the calibration multiplexer from 44 to 28. A cycle now costs 2.41 s at tt and 2.54 s at ss_cold (`make cpu`, twenty cycles, schematic), and the records were cut to what settling needs. That is still above the 1.5 s of the plan, and sign-off takes about 58 minutes on 8 cores.
 - **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
 - **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
 - **Noise spectra not found.** The number in a noise plot's name depends on every plot made before it, so `setplot noise1` failed. The bench takes the plot before the integrated one with `setplot previous`.
