@@ -55,7 +55,7 @@ sim: cosim
 
 # BLOCK BENCHES
 # The review's block checks, outside sign-off, at the corners given.
-BLOCK_BENCHES := ota_block ota_trim tg_ron cmp
+BLOCK_BENCHES := ota_block ota_trim tg_ron cmp logic_smoke
 blocks:
 	for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 		signoff sim benches/blocks.toml $$bench --corner $$corner --out $(BUILD)/blocks/$$bench-$$corner || exit 1; \

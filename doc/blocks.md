@@ -50,3 +50,7 @@ With 1 pF and the 10 kOhm source in series, the worst Ron C is 0.04 us at ss_col
 | Decides 1 mV either way | 1 | 1 | 1 |
 
 With mismatch the latch offset had a sigma of 3.5 mV at tt (eight samples) while it was designed. An open-loop OTA integrates a 0.2 mV residual to about 40 mV at the latch in half a cycle, so that offset is well swamped.
+
+## Logic wrapper (benches/logic_smoke.sp)
+
+lapis_logic alone, with a scripted latch answer, checks the co-simulated sequencer through its bridges and kit buffers. At tt it gives cal_done 60 cycles after reset release, 20 strobes each rising 25.0 us before the sampling edge, and the four trim codes that the scripted answers call for (6, 31, 15 and 17), with no net at a wrong level while reset is held or after calibration.
