@@ -28,6 +28,10 @@ module lapis_seq (
   logic [3:0]  osh_n_q;
   logic        run_q;
   logic        strobe_arm;
+  logic        late;              // second half of the first trial cycle
+  logic [4:0]  base;              // lowest trim bit of the selected OTA
+  logic [19:0] below;             // trim bits up to the trial bit
+  logic [19:0] complement;
 
   // RESET SYNCHRONISER
   always_ff @(posedge clk or posedge reset)
@@ -62,11 +66,9 @@ module lapis_seq (
 
         TRIAL: begin
           if (!half) begin
-            half    <= 1'b1;
-            osh_n_q <= 4'b0001 << ota;
+            half <= 1'b1;
           end else begin
-            half    <= 1'b0;
-            osh_n_q <= '0;
+            half <= 1'b0;
 
             // The MSB is inverted in the stored code, so its trial value is already in place.
             trim_q[index] <= cmp ^ (step == 3'd0);
@@ -106,11 +108,27 @@ module lapis_seq (
     if (rst) strobe_arm <= 1'b0;
     else     strobe_arm <= half;
 
+  // TRIAL WINDOW
+  // The selected OTA's output short opens at the falling edge inside the first trial cycle, and
+  // the OTA integrates for one whole cycle: half with the trial code (trial bit set, lower bits
+  // clear) and half with its complement (trial bit clear, lower bits set). The two codes lie one
+  // DAC unit either side of the decided bits, so the latch compares the offset with the midpoint
+  // between the codes that remain, and the search ends within half a step of the null. A trial of
+  // the trial code alone left the offset up to one whole step on one side.
+  always_ff @(negedge clk or posedge rst)
+    if (rst) late <= 1'b0;
+    else     late <= (phase == TRIAL) && !half;
+
+  // A shift by 20 gives zero, so below is every bit when the trial bit is the top one.
+  assign base       = {1'b0, ota, 2'b00} + {3'b000, ota};
+  assign below      = (20'd1 << (index + 5'd1)) - 20'd1;
+  assign complement = below & ~((20'd1 << base) - 20'd1);
+
   // OUTPUTS
-  assign trim   = trim_q;
+  assign trim   = (phase == TRIAL && half) ? trim_q ^ complement : trim_q;
   assign sel    = ota;
   assign cal_n  = cal_n_q | rst;
-  assign osh_n  = osh_n_q | {4{rst}};
+  assign osh_n  = osh_n_q | {4{rst}} | ((late | half) ? 4'b0001 << ota : 4'b0000);
   assign run    = run_q | rst;
   assign strobe = strobe_arm & half;
 

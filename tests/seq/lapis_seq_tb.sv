@@ -29,21 +29,28 @@ module lapis_seq_tb;
   always #(PERIOD / 2) clk = ~clk;
 
   // OTA AND LATCH MODEL
-  // Code P moves the offset by (P - 15.5) steps, and the latch keeps its decision between strobes.
+  // Code P moves the offset by (P - 15.5) steps. The open OTA integrates over its whole window, so
+  // the latch sees the mean of the code held when the short opened and the code at the strobe,
+  // and it keeps its decision between strobes.
+  int first_code;
+
   function automatic int code(input int ota);
     return int'(trim[5 * ota +: 5] ^ 5'b10000);
   endfunction
 
+  // The code nearest the offset.
   function automatic int expected_code(input real value);
     int result = 0;
     for (int p = 1; p < 32; p++)
-      if (value - (p - 15.5) > 0.0) result++;
+      if (value - (p - 16.0) > 0.0) result++;
     return result;
   endfunction
 
+  always @(negedge clk) #1 if (osh_n[sel] && !strobe && !run) first_code = code(sel);
+
   always @(posedge strobe) begin
     strobes++;
-    cmp <= (offset[sel] - (code(sel) - 15.5)) > 0.0;
+    cmp <= (offset[sel] - ((first_code + code(sel)) / 2.0 - 15.5)) > 0.0;
   end
 
   // CHECKS
@@ -100,14 +107,16 @@ module lapis_seq_tb;
     position = 4 - trial % 5;
     partial  = code(ota);
     check({where, " sel"}, sel, ota);
-    check({where, " trial bit"}, partial[position], 1);
-    check({where, " lower bits"}, partial & ((1 << position) - 1), 0);
     for (int later = ota + 1; later < 4; later++)
       check({where, " untouched trim"}, trim[5 * later +: 5], 0);
     if ((n - 18) % 2 == 0) begin
-      check({where, " osh_n"}, osh_n, 0);
+      check({where, " trial bit"}, partial[position], 1);
+      check({where, " lower bits"}, partial & ((1 << position) - 1), 0);
+      check({where, " osh_n"}, osh_n, late ? 4'b0001 << ota : 4'b0000);
       check({where, " strobe"}, strobe, 0);
     end else begin
+      check({where, " complement trial bit"}, partial[position], 0);
+      check({where, " complement lower bits"}, partial & ((1 << position) - 1), (1 << position) - 1);
       check({where, " osh_n"}, osh_n, 4'b0001 << ota);
       check({where, " strobe"}, strobe, late);
     end
