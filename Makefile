@@ -6,9 +6,9 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim lint test-seq test coeffs sim blocks cpu sweep check clean
+.PHONY: all cosim layout lint test-seq test coeffs sim blocks crossed review cpu sweep check clean
 
-all: cosim test-seq
+all: cosim layout test-seq
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WHOLE   := atten passband idd
@@ -26,6 +26,29 @@ $(COSIM_DIR)/lapis_seq.so: $(SEQ_COSIM) $(SEQ_RTL)
 		< /dev/null > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	@test -f $(COSIM_DIR)/lapis_seq_cosim.so || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/lapis_seq_cosim.so $@
+
+# FIRST BIQUAD LAYOUT
+# Magic draws lapis_bq1 from the kit's generators into build/layout, then writes
+# the extracted netlist with parallel devices merged, which sign-off simulates.
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_DIR := $(BUILD)/layout
+layout: $(LAYOUT_DIR)/lapis_bq1_merged.spice $(LAYOUT_DIR)/lapis_bq1_schematic.spice
+
+# The stability bench breaks each OTA's loop at devices found by name, so it reads
+# the first biquad's OTAs in a renamed copy of its schematic.
+$(LAYOUT_DIR)/lapis_bq1_schematic.spice: cells/lapis_bq1.spice $(LAYOUT_DIR)/lapis_bq1.gds
+	sed -e 's/^\.subckt lapis_bq1 /.subckt lapis_bq1_schematic /' -e 's/^\.ends lapis_bq1$$/.ends lapis_bq1_schematic/' $< > $@
+	@grep -q '^\.subckt lapis_bq1_schematic ' $@ && grep -q '^\.ends lapis_bq1_schematic$$' $@
+
+$(LAYOUT_DIR)/lapis_bq1.gds: $(wildcard layout/*.tcl)
+	rm -rf $(LAYOUT_DIR)
+	mkdir -p $(LAYOUT_DIR)
+	cd $(LAYOUT_DIR) && $(MAGIC) ../../layout/lapis_bq1.tcl < /dev/null > draw.log 2>&1 || { tail -n 30 draw.log; exit 1; }
+	@test -f $@ || { tail -n 30 $(LAYOUT_DIR)/draw.log; exit 1; }
+
+$(LAYOUT_DIR)/lapis_bq1_merged.spice: $(LAYOUT_DIR)/lapis_bq1.gds layout/extract_bq1.tcl
+	cd $(LAYOUT_DIR) && $(MAGIC) ../../layout/extract_bq1.tcl < /dev/null > extract.log 2>&1 || { tail -n 30 extract.log; exit 1; }
+	@test -f $@ || { tail -n 30 $(LAYOUT_DIR)/extract.log; exit 1; }
 
 # SEQUENCER CHECKS
 lint:
@@ -61,6 +84,28 @@ blocks:
 		signoff sim benches/blocks.toml $$bench --corner $$corner --out $(BUILD)/blocks/$$bench-$$corner || exit 1; \
 	done; done
 
+# REVIEW RUNS OF THE WHOLE CIRCUIT
+# Records too long for sign-off, at tt: the tone-off floor of the attenuation
+# record on nominal devices, and, on four mismatch samples, the raw offset after
+# 150 and 300 cycles of reset and the offset at 85 C with trims found at -40 C.
+review: cosim
+	signoff sim benches/blocks.toml tone_off --corner tt -j 1 --out $(BUILD)/review/tone_off
+	signoff sim benches/blocks.toml raw_settle drift --corner tt --samples 4 -j 4 --out $(BUILD)/review/mismatch
+
+# CROSSED CORNERS
+# The block benches at the seven crossings of benches/crossed.toml, outside CI, two runs of
+# one core at a time. Stability and start-up run at the crossing's own temperature, in place
+# of the three that their rows sweep.
+CROSSED_BENCHES := ota_block ota_trim tg_ron cmp logic_smoke clocks stability startup
+CROSSED_CORNERS := ss_hot_low_v:85 ff_cold:-40 ff_hot_low_v:85 sf:27 fs:27 ss_cold_rc_low:-40 ff_hot_rc_high:85
+crossed: cosim
+	mkdir -p $(BUILD)/crossed
+	printf '%s\n' $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(b):$(c))) | \
+	xargs -P 2 -I{} sh -c 'b=$${1%%:*}; r=$${1#*:}; c=$${r%%:*}; t=$${r##*:}; at=""; \
+		case $$b in stability|startup) at="--at temp=$$t";; esac; \
+		signoff sim benches/crossed.toml $$b --corner $$c -j 1 $$at --out $(BUILD)/crossed/$$b-$$c \
+			> $(BUILD)/crossed/$$b-$$c.log 2>&1; echo "$$b $$c exit $$?"' _ {}
+
 # CPU OF ONE CLOCK CYCLE
 # Twenty cycles of the whole circuit, alone on the machine for a fair figure.
 cpu: cosim
@@ -79,7 +124,7 @@ sweep: cosim
 		echo "$$b $$c exit $$?"' _ {}
 
 # CONTINUOUS INTEGRATION
-check: cosim test-seq test
+check: cosim layout test-seq test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

@@ -1,23 +1,36 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # RECORD
-# Reset is released in cycle 4 and cal_done rises 60 cycles later. The filter
-# then restarts from cleared integrators with the tone present, so the window
-# opens 300 samples later, six time constants of the slowest pole. On the ideal
-# response this record reads 80 dB within 0.15 dB (tests/measure.test).
-set level 0.1            ;# differential DC level, V
+# One record on nominal devices: a differential DC level with a 1 kHz tone of
+# full-scale peak. Reset is released in cycle 4 and cal_done rises 60 cycles
+# later. The filter then restarts from cleared integrators with both present,
+# so the window opens 280 samples later and holds six tone periods. On the
+# response of the capacitor units of cells/ this record reads the attenuation
+# within 0.21 dB of its settled value and the DC gain within 0.005 dB, at any
+# tone phase. The argument full opens the window 500 samples after cal_done,
+# for a check of the short record.
+# The DC gain rests on one level, so the output offset after calibration
+# enters it. On nominal devices that offset is a fraction of a millivolt
+# (make tone_off); up to 1.7 mV it moves the DC gain, and the attenuation
+# with it, by at most 0.074 dB.
+set level 0.2            ;# differential DC level, V
 set amplitude 0.4        ;# differential 1 kHz peak, V
 set tone 1000.0
 set release 4
-set window_start [expr {$release + 60 + 300}]
-set window_cycles 100    ;# five tone periods
+set settle [expr {"full" in $argv ? 500 : 280}]
+set window_start [expr {$release + 60 + $settle}]
+set window_cycles 120    ;# six tone periods
 set stop [expr {$window_start + $window_cycles + 1}]
+set tone_off [expr {"tone_off" in $argv}]
 
+# The tone-off floor is read at +level and -level, whose mean gives the output
+# offset that the single level rests on.
 set fs [expr {1.0 / $bench::period}]
+set half [expr {$tone_off ? 0.0 : $amplitude / 2.0}]
 set results {}
-foreach sign {+1 -1} name {plus minus} {
+set runs [expr {$tone_off ? {1 plus -1 minus} : {1 plus}}]
+foreach {sign name} $runs {
     set dc [expr {$sign * $level / 2.0}]
-    set half [expr {$amplitude / 2.0}]
     set deck [bench::top_deck atten_$name \
         "sin([expr {0.9 + $dc}] $half $tone)" "sin([expr {0.9 - $dc}] -$half $tone)" \
         $release $stop "v(outp) v(outn) v(cal_done)"]
@@ -33,16 +46,23 @@ foreach sign {+1 -1} name {plus minus} {
     set samples [measure::sample $times $diff [bench::sample_times $window_start [expr {$stop - 1}]]]
     set samples [lrange $samples end-[expr {$window_cycles - 1}] end]
     lassign [measure::tone $samples $fs $tone] out_amplitude
-    lappend results [list [measure::mean $samples] $out_amplitude]
-    puts "run $name: mean [format %.6f [lindex $results end 0]] V, 1 kHz [format %.3e $out_amplitude] V, CPU $cpu s for $stop cycles"
-    set cpu_per_cycle [expr {$cpu / $stop}]
+    set mean [measure::mean $samples]
+    lappend results [list $mean $out_amplitude]
+    puts "run $name: mean [format %.6f $mean] V, 1 kHz [format %.3e $out_amplitude] V, CPU $cpu s for $stop cycles"
 }
 
 # FIGURES
-# DC gain from the difference of the two levels cancels the output offset.
-lassign $results plus minus
-set dc_gain [expr {([lindex $plus 0] - [lindex $minus 0]) / (2.0 * $level)}]
-set tone_gain [expr {([lindex $plus 1] + [lindex $minus 1]) / 2.0 / $amplitude}]
+lassign [lindex $results 0] mean out_amplitude
+set dc_gain [expr {$mean / $level}]
 bench::figure dc_gain_db [measure::db [expr {abs($dc_gain)}]]
-bench::figure atten_1k_db [expr {[measure::db [expr {abs($dc_gain)}]] - [measure::db $tone_gain]}] %.2f
-bench::figure cpu_s_per_cycle $cpu_per_cycle %.3f
+if {!$tone_off} {
+    bench::figure atten_1k_db [expr {[measure::db [expr {abs($dc_gain)}]] - [measure::db [expr {$out_amplitude / $amplitude}]]}] %.2f
+} else {
+    # The 1 kHz bin with the tone off, relative to DC as the tone's attenuation is read.
+    set floors [lmap result $results {
+        expr {[measure::db [expr {abs($dc_gain)}]] - [measure::db [expr {[lindex $result 1] / $amplitude}]]}
+    }]
+    bench::figure floor_1k_db [measure::worst min $floors] %.2f
+    bench::figure offset_mv [expr {1000.0 * ([lindex $results 0 0] + [lindex $results 1 0]) / 2.0}] %.3f
+}
+bench::figure cpu_s_per_cycle [expr {$cpu / $stop}] %.3f

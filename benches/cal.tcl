@@ -1,22 +1,20 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # RECORD
-# The filter runs with mid-scale trims while reset is held for three time
-# constants of the slowest pole (about 50 samples each), then calibrates and
-# runs again from cleared integrators for 4.6 time constants, within 1% of its
-# settled offset.
-# With the argument cold, reset is released at the first clock edge after a DC
-# start with the clock stopped, where the CMFB has held no charge and the OTA
-# outputs sit at the rail. That record is too short for the output offset and
-# reads the residuals and decisions only.
-set cold [expr {[lindex $argv 0] eq "cold"}]
-if {$cold} {
-    set release 0
-    set stop [expr {$release + 60 + 40}]
-} else {
-    set release 150
-    set stop [expr {$release + 60 + 232}]
-}
+# One run a mismatch sample. It starts cold: a DC start with the clock stopped,
+# where the CMFB has held no charge and the OTA outputs sit at the rail, and
+# reset released at the first clock edge. Calibration ends in cycle 60 and
+# clears the integrators. The trimmed offset is read 130 cycles later, 2.6 time
+# constants of the slowest pole, where it lies within 7.4% of its settled value
+# (0.15 mV at 2 mV). Reset is then asserted again, the filter runs on with every
+# trim at mid-scale, and the raw offset is read after another 130 cycles, within
+# 7.4% of the step from the trimmed to the raw offset (0.3 mV at 4 mV).
+# The argument full waits 232 cycles for each, 4.6 time constants, for a check
+# of the short record.
+set release 0
+set wait [expr {"full" in $argv ? 232 : 130}]
+set trimmed_end [expr {$release + 60 + $wait + 20}]
+set stop [expr {$trimmed_end + $wait + 20}]
 set average 20           ;# cycles averaged for each offset
 set vdd [bench::vdd]
 
@@ -25,7 +23,8 @@ set saves {v(outp) v(outn) v(cal_done) v(xdut.q) v(xdut.strobe) v(xdut.o1p) v(xd
 foreach {ota node} $otas {
     lappend saves "v(xdut.${node}p)" "v(xdut.${node}n)"
 }
-set deck [bench::top_deck cal "0.9" "0.9" $release $stop $saves]
+lappend saves v(xdut.cmpp) v(xdut.cmpn)
+set deck [bench::top_deck cal "0.9" "0.9" [list $release $trimmed_end] $stop $saves]
 lassign [bench::ngspice $deck] log cpu wall
 set rows [measure::read_table [file join [bench::env DIR] cal.txt] [expr {2 * [llength $saves]}]]
 set times [measure::column $rows 0]
@@ -39,24 +38,31 @@ puts "CPU $cpu s for $stop cycles"
 
 # OFFSETS
 # Output offsets are magnitudes, taken before any worst pick.
-set out [difference 0 1]
-set raw 0.0
-if {!$cold} {
-    set raw [measure::mean [measure::sample $times $out [bench::sample_times [expr {$release - $average}] [expr {$release - 1}]]]]
+proc window_mean {values last} {
+    set instants [bench::sample_times [expr {$last - $::average}] [expr {$last - 1}]]
+    measure::mean [measure::sample $::times $values $instants]
 }
-set trimmed [measure::mean [measure::sample $times $out [bench::sample_times [expr {$stop - $average}] [expr {$stop - 1}]]]]
+set out [difference 0 1]
+set trimmed [window_mean $out $trimmed_end]
+set raw [window_mean $out $stop]
 
-# Residual input offset of each OTA, settled, at the end of phase 2.
-set ends {}
-for {set n [expr {$stop - $average}]} {$n < $stop} {incr n} {
-    lappend ends [expr {[bench::edge_time $n] - 1e-6}]
+# Residual input offset of each OTA, settled, at the end of phase 2, after
+# calibration and again at mid-scale trims.
+proc phase_ends {last} {
+    set ends {}
+    for {set n [expr {$last - $::average}]} {$n < $last} {incr n} {
+        lappend ends [expr {[bench::edge_time $n] - 1e-6}]
+    }
+    return $ends
 }
 set residuals {}
 set index 11
 foreach {ota node} $otas {
-    set value [measure::mean [measure::sample $times [difference $index [expr {$index + 1}]] $ends]]
+    set input [difference $index [expr {$index + 1}]]
+    set value [measure::mean [measure::sample $times $input [phase_ends $trimmed_end]]]
+    set before [measure::mean [measure::sample $times $input [phase_ends $stop]]]
     lappend residuals [expr {1000.0 * $value}]
-    puts "$ota residual [format %.4f [expr {1000.0 * $value}]] mV"
+    puts "$ota residual [format %.4f [expr {1000.0 * $value}]] mV, at mid-scale trims [format %.4f [expr {1000.0 * $before}]] mV"
     incr index 2
 }
 
@@ -68,6 +74,7 @@ foreach {p n} {5 6 7 8 9 10 0 1} {
 
 # CYCLES TO CAL_DONE
 set released [expr {[bench::edge_time $release] + 10e-6}]
+set reasserted [expr {[bench::edge_time $trimmed_end] + 10e-6}]
 set done_time ""
 foreach t $times v [wave 2] {
     if {$t > $released && $v > 0.5 * $vdd} {
@@ -76,7 +83,7 @@ foreach t $times v [wave 2] {
     }
 }
 if {$done_time eq ""} {
-    set cycles [expr {$stop - $release}]
+    set cycles [expr {$trimmed_end - $release}]
     puts "cal_done never rose"
 } else {
     set cycles [expr {int(floor(($done_time - [bench::edge_time [expr {$release + 1}]]) / $bench::period)) + 1}]
@@ -85,34 +92,36 @@ if {$done_time eq ""} {
 # LATCH DECISIONS
 # The sequencer reads the latch at the rising edge where the strobe falls. A
 # decision whose output lay between 10% and 90% of vdd there is undecided, and a
-# missing decision counts as one too.
+# missing decision counts as one too. The latch input just before the strobe is
+# the residual that the open-loop OTA integrated in its trial.
 set strobe [wave 4]
 set q [wave 3]
+set latch_input [difference 19 20]
 set decisions 0
 set undecided 0
-set high 0
+set trace {}
 for {set i 1} {$i < [llength $times]} {incr i} {
     set t [lindex $times $i]
-    if {$t <= $released} {
+    if {$t <= $released || $t >= $reasserted} {
         continue
     }
     if {[lindex $strobe [expr {$i - 1}]] > 0.5 * $vdd && [lindex $strobe $i] <= 0.5 * $vdd} {
         set edge [expr {$bench::clock_delay + round(($t - $bench::clock_delay) / $bench::period) * $bench::period}]
         set level [lindex [measure::sample $times $q [list $edge]] 0]
+        set integrated [lindex [measure::sample $times $latch_input [list [expr {$edge - $bench::period / 2.0 - 0.1e-6}]]] 0]
+        lappend trace [format "%d:%+.1f" [expr {$level > 0.5 * $vdd}] [expr {1000.0 * $integrated}]]
         incr decisions
         if {$level > 0.1 * $vdd && $level < 0.9 * $vdd} {
             incr undecided
         }
     }
 }
-puts "latch decisions $decisions of 20"
+puts "latch decisions $decisions of 20 (decision:latch input in mV): $trace"
 incr undecided [expr {abs(20 - $decisions)}]
 
 # FIGURES
-if {!$cold} {
-    bench::figure offset_raw_mv [expr {abs(1000.0 * $raw)}]
-    bench::figure offset_mv [expr {abs(1000.0 * $trimmed)}]
-}
+bench::figure offset_raw_mv [expr {abs(1000.0 * $raw)}]
+bench::figure offset_mv [expr {abs(1000.0 * $trimmed)}]
 bench::figure ota_residual_mv [measure::worst max $residuals -magnitude]
 bench::figure cal_cycles $cycles %d
 bench::figure undecided $undecided %d

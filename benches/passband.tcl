@@ -1,14 +1,18 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # RECORD
-# As the attenuation bench, with a 100 Hz tone and a window of two tone periods.
-# The DC reference comes from one level, so the output offset enters it: 4 mV at
-# 0.25 V is 0.14 dB at most.
+# As the attenuation bench, with a 100 Hz tone and a window of two tone periods
+# that opens 200 samples after cal_done. On the response of the capacitor units
+# of cells/ this record reads the gain within 0.01 dB of its settled value at
+# any tone phase. The argument full opens it 300 samples after cal_done, for a
+# check of the short record. The DC reference comes from one level, so the output offset
+# enters it: 4 mV at 0.25 V is 0.14 dB at most.
 set level 0.25
 set amplitude 0.3
 set tone 100.0
 set release 4
-set window_start [expr {$release + 60 + 300}]
+set settle [expr {"full" in $argv ? 300 : 200}]
+set window_start [expr {$release + 60 + $settle}]
 set window_cycles 400
 set stop [expr {$window_start + $window_cycles + 1}]
 

@@ -1,7 +1,11 @@
 Loop gain of the four OTAs in lapis_bq1 and lapis_bq2, differential and common mode
 
-.include ../cells/lapis_bq1.spice
 .include ../cells/lapis_bq2.spice
+
+* The loop is broken at devices found by name, which the extracted netlist of the drawn
+* first biquad does not keep. Its OTAs are therefore read in a copy of its schematic,
+* which `make layout` writes under the name lapis_bq1_schematic.
+.include ../build/layout/lapis_bq1_schematic.spice
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -30,7 +34,7 @@ vsrc src 0 {vdd/2}
 rsp src fip 10k
 rsn src fin 10k
 xq1 vdd 0 fip fin mdp mdn a1p a1n vcmo vcmi p1 p1b p2 p2b c1 c1b c2 c2b ib1 ib2
-+ t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 cal calb osh oshb osh oshb lapis_bq1
++ t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 cal calb osh oshb osh oshb lapis_bq1_schematic
 xq2 vdd 0 mdp mdn fop fon a2p a2n vcmo vcmi p1 p1b p2 p2b c1 c1b c2 c2b ib3 ib4
 + t0 t0 t0 t0 t0 t0 t0 t0 t0 t0 cal calb osh oshb osh oshb lapis_bq2
 xclp fop 0 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47

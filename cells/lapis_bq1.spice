@@ -82,26 +82,4 @@ xsc4 gbn vcmi cal calb vdd vss lapis_tg
 xsoa v1p v1n osh_a osh_ab vdd vss lapis_tg
 xsob outp outn osh_b osh_bb vdd vss lapis_tg
 
-* WIRE LOADS, ESTIMATED
-* Bottom plates at 1.2 fF a unit, routing 10 fF on virtual grounds and 30 fF on outputs.
-cwv1p v1p vss 293f
-cwv1n v1n vss 293f
-cwop outp vss 293f
-cwon outn vss 293f
-cwgap gap vss 10f
-cwgan gan vss 10f
-cwgbp gbp vss 10f
-cwgbn gbn vss 10f
-cwrap rap vss 5f
-cwran ran vss 5f
-cwrbp rbp vss 5f
-cwrbn rbn vss 5f
-cwk1p k1lp vss 13f
-cwk1n k1ln vss 13f
-cwk5p k5lp vss 17f
-cwk5n k5ln vss 17f
-cwk4p k4lp vss 22f
-cwk4n k4ln vss 22f
-cwk6p k6lp vss 16f
-cwk6n k6ln vss 16f
 .ends lapis_bq1

@@ -20,6 +20,11 @@ set file [open lapis_bq1_merged.spice]
 set lines [split [string map {"\n+" ""} [read $file]] \n]
 close $file
 
+# NET NAMES
+# A net inside an OTA instance is written as xa/ts. It becomes xa_ts, as in
+# signoff's own extraction, and a bench probes it as xbq1.xa_ts.
+set lines [lmap line $lines {string map {/ _} $line}]
+
 set model sky130_fd_pr__cap_mim_m3_1
 set units [dict create]
 set merged {}

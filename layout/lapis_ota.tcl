@@ -661,6 +661,20 @@ proc layout::lapis_ota {} {
         layout::ota::rect metal3 [expr {$riser_x - 0.17}] $low [expr {$riser_x + 0.17}] $high
     }
 
+    # PROBED INNER NETS
+    # Stability benches probe these by name in the extracted netlist, and Magic
+    # names an unlabelled net after its coordinates.
+    foreach net {ts fa fb cmc vbn} {
+        if {![dict exists $bars $net]} {
+            error "inner net $net has no wire to label"
+        }
+        lassign [lindex [dict get $bars $net] 0] level bar_start bar_end
+        set x [layout::ota::snap $bar_start]
+        box ${x}um [layout::ota::snap [expr {$level - 0.17}]]um \
+            [layout::ota::snap [expr {$bar_start + 0.34}]]um [layout::ota::snap [expr {$level + 0.17}]]um
+        label $net c metal2
+    }
+
     # RIGHT PINS
     foreach net $right {
         set best {}

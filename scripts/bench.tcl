@@ -2,6 +2,9 @@ source [file join [file dirname [file normalize [info script]]] measure.tcl]
 
 namespace eval bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable header ""               ;# corner header, when not signoff's own
+    variable logic cells/lapis_logic.spice
+    variable schematic_bq1 0         ;# first biquad from its schematic, not its layout
     variable period 50e-6            ;# 20 kHz clock
     variable clock_delay 10e-6       ;# first rising clock edge
     variable sample_offset 24e-6     ;# end of phase 1, 1 us before the falling edge
@@ -46,12 +49,21 @@ proc bench::local_copy {relative} {
     return $target
 }
 
-# The lines that load the corner's models and the listed cells, and the levels
-# above them that the whole circuit needs.
+# The lines that load the corner's models and the listed cells, the drawn first
+# biquad among them, and the levels above them that the whole circuit needs.
 proc bench::circuit_includes {} {
-    set lines [list ".include [env HEADER]" ".include [env NETLIST]"]
+    variable header
+    variable logic
+    variable schematic_bq1
+    set lines [list ".include [expr {$header eq {} ? [env HEADER] : $header}]"]
+    # ngspice keeps the first definition of a subcircuit, so a schematic
+    # included ahead of the netlist stands in for the extracted biquad.
+    if {$schematic_bq1} {
+        lappend lines ".include [local_copy cells/lapis_bq1.spice]"
+    }
+    lappend lines ".include [env NETLIST]"
     lappend lines ".include $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    foreach file {cells/lapis_logic.spice cells/lapis_bq1.spice cells/lapis_bq2.spice cells/lapis_top.spice} {
+    foreach file [list $logic cells/lapis_bq2.spice cells/lapis_top.spice] {
         lappend lines ".include [local_copy $file]"
     }
     join $lines \n
@@ -79,12 +91,19 @@ proc bench::edge_time {n} {
 # Whole-circuit testbench: supply, clock with real edges through a source
 # resistance, reset, differential input through 10 kOhm a side, 2 pF a side of
 # ADC load. input_p and input_n are source specifications around the 0.9 V
-# common mode. Reset is released 10 us into cycle release_cycle.
-proc bench::top_deck {name input_p input_n release_cycle stop_cycle saves {extra ""}} {
+# common mode. Reset is released 10 us into the first cycle of the list
+# reset_cycles and, where a second is given, asserted again 10 us into it.
+proc bench::top_deck {name input_p input_n reset_cycles stop_cycle saves {extra ""}} {
     variable period
     variable clock_delay
     set vdd [vdd]
+    lassign $reset_cycles release_cycle reassert_cycle
     set release [expr {[edge_time $release_cycle] + 10e-6}]
+    set reset_wave "0 {vdd} $release {vdd} [expr {$release + 5e-9}] 0"
+    if {$reassert_cycle ne ""} {
+        set reassert [expr {[edge_time $reassert_cycle] + 10e-6}]
+        append reset_wave " $reassert 0 [expr {$reassert + 5e-9}] {vdd}"
+    }
     set stop [expr {[edge_time $stop_cycle]}]
     set deck [file join [env DIR] $name.sp]
     set channel [open $deck w]
@@ -93,9 +112,9 @@ proc bench::top_deck {name input_p input_n release_cycle stop_cycle saves {extra
 
 * SUPPLY AND CONTROL
 vsupply vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} $clock_delay 5n 5n [expr {$period / 2.0 - 5e-9}] $period)
+vclock clock_source 0 [clock_wave]
 rclock clock_source clk 1k
-vreset reset_source 0 pwl(0 {vdd} $release {vdd} [expr {$release + 5e-9}] 0)
+vreset reset_source 0 pwl($reset_wave)
 rreset reset_source reset 1k
 
 * INPUT THROUGH 10 KOHM A SIDE
@@ -123,15 +142,34 @@ wrdata [file join [env DIR] $name.txt] $saves
     return $deck
 }
 
+# The bench clock: 5 ns edges, high for half the period less one edge, first
+# rising edge at clock_delay. Its waveform has a corner every nanosecond for
+# 11 ns after each rising edge. The corners force short time steps there,
+# because one step across that edge, where the sequencer reads the latch while
+# its strobe is still high, let the solver settle the regenerated StrongARM in
+# its other state (seen with gear and with trapezoidal integration, at trtol 7
+# and 20); with the forced steps it holds.
+proc bench::clock_wave {} {
+    variable period
+    variable clock_delay
+    set points {0 0}
+    for {set n 1} {$n <= 11} {incr n} {
+        lappend points ${n}n [expr {$n < 5 ? "{[format %.1f [expr {0.2 * $n}]]*vdd}" : "{vdd}"}]
+    }
+    lappend points [format %.6g [expr {$period / 2.0}]] {{vdd}} [format %.6g [expr {$period / 2.0 + 5e-9}]] 0 \
+        [format %.6g $period] 0
+    return "pwl([join $points]) td=$clock_delay r=0"
+}
+
 # Solver settings of every whole-circuit transient. Nearly all time points fall
 # in the first 75 ns after each clock edge, and the figures are read from settled
 # samples whose charge the integration conserves at any step, so the truncation
-# error is loosened (trtol, chgtol), the method is trapezoidal and the largest
-# step is 5 us. Against gear with these tolerances the sampled outputs of 150
-# cycles agreed within 10 uV at 0.1 V, at 0.79 of the CPU time. KLU is about 1.5
-# times faster than the default solver here.
+# error is loosened (trtol, chgtol) and the largest step is 5 us. Against tighter
+# settings the sampled outputs of 150 cycles agreed within 10 uV at 0.1 V. KLU is
+# about 1.5 times faster than the default solver here. The method is gear, which
+# damps the ringing of the trapezoidal rule on the latch's regenerating nodes.
 proc bench::solver_options {} {
-    return ".option klu reltol=1e-3 trtol=20 chgtol=1e-13 method=trap"
+    return ".option klu reltol=1e-3 trtol=20 chgtol=1e-13 method=gear"
 }
 
 # SIMULATION

@@ -83,6 +83,35 @@ proc measure::sample {times values instants} {
     return $samples
 }
 
+# Time average of a waveform from t1 to t2, by the trapezoidal rule over the
+# simulator's own time points, with the ends interpolated. Supply current is
+# read this way, because its spikes at the clock edges carry much of the charge.
+proc measure::average {times values t1 t2} {
+    if {$t2 <= $t1} {
+        error "average over an empty interval $t1 to $t2"
+    }
+    foreach v $values {
+        if {![is_number $v]} {
+            error "value '$v' is not a number"
+        }
+    }
+    lassign [sample $times $values [list $t1 $t2]] v1 v2
+    set points [list [list $t1 $v1]]
+    foreach t $times v $values {
+        if {$t > $t1 && $t < $t2} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $t2 $v2]
+    set area 0.0
+    foreach previous [lrange $points 0 end-1] next [lrange $points 1 end] {
+        lassign $previous ta va
+        lassign $next tb vb
+        set area [expr {$area + 0.5 * ($va + $vb) * ($tb - $ta)}]
+    }
+    expr {$area / ($t2 - $t1)}
+}
+
 # SPECTRAL ESTIMATES
 
 # Peak amplitude and phase (radians, cosine reference) of a tone of frequency
@@ -143,6 +172,49 @@ proc measure::db {ratio} {
         error "ratio $ratio has no value in dB"
     }
     expr {20.0 * log10($ratio)}
+}
+
+# STATIC LINEARITY
+
+# Largest distance of the points (x, y) from their least-squares line, as a
+# fraction of the line's span over the x range. Returns {inl slope}.
+proc measure::inl {xs ys} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] < 3} {
+        error "linearity needs equal x and y lists of three or more points"
+    }
+    foreach v [concat $xs $ys] {
+        if {![is_number $v]} {
+            error "value '$v' is not a number"
+        }
+    }
+    set n [llength $xs]
+    set sx 0.0
+    set sy 0.0
+    foreach x $xs y $ys {
+        set sx [expr {$sx + $x}]
+        set sy [expr {$sy + $y}]
+    }
+    set mx [expr {$sx / $n}]
+    set my [expr {$sy / $n}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $mx) ** 2}]
+        set sxy [expr {$sxy + ($x - $mx) * ($y - $my)}]
+    }
+    if {$sxx == 0.0} {
+        error "linearity needs more than one x value"
+    }
+    set slope [expr {$sxy / $sxx}]
+    if {$slope == 0.0} {
+        error "the points have no slope"
+    }
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - ($my + $slope * ($x - $mx))))}]
+    }
+    set span [expr {abs($slope) * ([tcl::mathfunc::max {*}$xs] - [tcl::mathfunc::min {*}$xs])}]
+    list [expr {$worst / $span}] $slope
 }
 
 # WORST PICK

@@ -86,6 +86,31 @@ test sample-outside {an instant after the record fails} -body {
     measure::sample {0.0 1.0} {0.0 1.0} {1.5}
 } -returnCodes error -match glob -result {*outside the record*}
 
+# TIME AVERAGE
+test average-pulse {a 1 A pulse of a quarter period on uneven steps averages 0.25 A} -match near -body {
+    measure::average {0.0 0.1 0.25 0.2500001 0.6 0.9 1.0} {1.0 1.0 1.0 0.0 0.0 0.0 0.0} 0.0 1.0
+} -result {0.25 1e-6}
+
+test average-sign {a negative current keeps its sign} -match near -body {
+    measure::average {0.0 1.0 2.0} {-2.0 -2.0 -4.0} 0.0 1.0
+} -result {-2.0 1e-12}
+
+test average-interpolated-ends {ends between time points are interpolated} -match near -body {
+    measure::average {0.0 1.0 2.0} {0.0 2.0 2.0} 0.5 1.5
+} -result {1.75 1e-12}
+
+test average-outside {an interval past the record fails} -body {
+    measure::average {0.0 1.0} {1.0 1.0} 0.0 2.0
+} -returnCodes error -match glob -result {*outside the record*}
+
+test average-empty {an empty interval fails} -body {
+    measure::average {0.0 1.0} {1.0 1.0} 0.5 0.5
+} -returnCodes error -match glob -result {*empty interval*}
+
+test average-garbled {a garbled value fails} -body {
+    measure::average {0.0 0.5 1.0} {1.0 nan 1.0} 0.0 1.0
+} -returnCodes error -match glob -result {*not a number*}
+
 # TABLES
 test table-reads {a wrdata table of two columns reads back} -body {
     measure::column [measure::read_table [file join $cases wrdata_two_columns.txt] 2] 1
@@ -106,6 +131,42 @@ test table-cut {a row cut short fails} -body {
 test table-empty {an empty table fails} -body {
     measure::read_table [file join $cases wrdata_empty.txt] 2
 } -returnCodes error -match glob -result {*holds no rows}
+
+# STATIC LINEARITY
+set levels {-0.6 -0.45 -0.3 -0.15 0.0 0.15 0.3 0.45 0.6}
+
+test inl-line {points on a line have no INL, and the slope keeps its sign} -body {
+    lassign [measure::inl $levels [lmap x $levels {expr {0.02 - 0.7 * $x}}]] inl slope
+    list [expr {abs($inl) < 1e-12}] [format %.6f $slope]
+} -result {1 -0.700000}
+
+test inl-bow {a square-law bow on a 0.84 V span reads its known INL} -match near -body {
+    # The bow is 4.444 mV at the ends. The line takes its mean over the levels,
+    # 0.15 of 0.36, so the largest distance is 0.21/0.36 of 4.444 mV at the ends.
+    lindex [measure::inl $levels [lmap x $levels {expr {0.7 * $x + 4.444e-3 * $x * $x / 0.36}}]] 0
+} -result {0.0030861 2e-7}
+
+test inl-double {twice the bow reads twice the INL} -match near -body {
+    set one [lindex [measure::inl $levels [lmap x $levels {expr {0.7 * $x + 1e-3 * $x ** 2}}]] 0]
+    set two [lindex [measure::inl $levels [lmap x $levels {expr {0.7 * $x + 2e-3 * $x ** 2}}]] 0]
+    expr {$two / $one}
+} -result {2.0 1e-9}
+
+test inl-short {fewer than three points fail} -body {
+    measure::inl {0.0 1.0} {0.0 1.0}
+} -returnCodes error -match glob -result {*three or more points*}
+
+test inl-unequal {unequal lists fail} -body {
+    measure::inl {0.0 1.0 2.0} {0.0 1.0}
+} -returnCodes error -match glob -result {*equal x and y lists*}
+
+test inl-garbled {a garbled value fails} -body {
+    measure::inl {0.0 1.0 2.0} {0.0 nan 2.0}
+} -returnCodes error -match glob -result {*not a number*}
+
+test inl-flat {a flat response fails} -body {
+    measure::inl {0.0 1.0 2.0} {0.5 0.5 0.5}
+} -returnCodes error -match glob -result {*no slope*}
 
 # WORST PICK
 test worst-max-both-orders {the largest of unequal values, in either order} -body {

@@ -37,7 +37,13 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 
 ## Whole circuit
 
-- **14 s of CPU a clock cycle.** The first whole-circuit transient (678 transistors, gear, reltol 1e-4, 1 us largest step) took 14 s a cycle against a budget of 1.5 s. Nearly all time points fell in the first 75 ns after each clock edge, and device evaluation took three quarters of the time. We moved to KLU, reltol 1e-3, looser truncation error (trtol 20, chgtol 1e-13), the trapezoidal method and a 5 us largest step, which agreed with gear within 10 uV on 150 cycles of sampled output. The clock generator went from eight switching stages an edge to three and from 68 to 42 transistors, and the calibration multiplexer from 44 to 28. A cycle now costs 2.41 s at tt and 2.54 s at ss_cold (`make cpu`, twenty cycles, schematic), and the records were cut to what settling needs. That is still above the 1.5 s of the plan, and sign-off takes about 58 minutes on 8 cores.
+- **14 s of CPU a clock cycle.** The first whole-circuit transient (678 transistors, gear, reltol 1e-4, 1 us largest step) took 14 s a cycle against a budget of 1.5 s. Nearly all time points fell in the first 75 ns after each clock edge, and device evaluation took three quarters of the time. We moved to KLU, reltol 1e-3, looser truncation error (trtol 20, chgtol 1e-13), the trapezoidal method and a 5 us largest step, which agreed with gear within 10 uV on 150 cycles of sampled output. The clock generator went from eight switching stages an edge to three and from 68 to 42 transistors, and the calibration multiplexer from 44 to 28. A cycle then cost 2.41 s at tt and 2.54 s at ss_cold (`make cpu`, twenty cycles, schematic).
+- **Sign-off over its cycle budget.** Sign-off ran about 10,100 whole-circuit cycles (cal 12 x 442, cal_cold 12 x 100, atten 6 x 465, passband 765, idd 90), against 6,500, and machines of one kind differ by nearly two in seconds a cycle. We profiled seven cycles at tt first (ngspice `rusage all`, calibration running): 985 accepted and 270 rejected time points (about 140 accepted a cycle, 21% rejected), four Newton iterations a point, and device evaluation 77% of the analysis time, with factoring 10% and solving 3%. About 130 of the 750 transistors are kit buffers, 80 of them on static trim lines, which stay because no ideal driver may stand between logic and analog. The records were cut instead:
+  - cal: one run a sample (12 x 360). It starts cold, reads the trimmed offset and residuals 130 cycles after cal_done, asserts reset again and reads the raw offset 130 cycles later at mid-scale trims. cal_cold is gone, and the rows ota_residual and latch_undecided are now read after that cold start.
+  - atten: one record a corner on nominal devices (3 x 465), a single DC level of 0.2 V with a 0.4 V tone, window of six tone periods opening 280 samples after cal_done.
+  - passband: window opening 200 samples after cal_done instead of 300 (665 cycles).
+  - idd: reset released at the first edge and ten cycles averaged from cycle 62 (72 cycles).
+  Sign-off now runs 6,452 whole-circuit cycles.
 - **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
 - **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
 - **Noise spectra not found.** The number in a noise plot's name depends on every plot made before it, so `setplot noise1` failed. The bench takes the plot before the integrated one with `setplot previous`.
@@ -45,3 +51,6 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 ## Calibration
 
 - **Residual of 0.62 mV at ff_hot, sample 4 (first attempt).** The cal bench at ff_hot left ota1 of mismatch sample 4 with a residual input offset of 0.615 mV in filter operation, against 0.5 mV, and the output offset barely moved (1.98 mV raw, 1.97 mV trimmed, still within the 4 mV row). Its latch decisions were 01111, the code the nominal circuit reaches, so the calibration saw almost no offset where the filter sees 0.6 mV. Across the twelve samples the residuals lean negative (about -0.25 mV), which points at a difference between the two conditions: the trims are decided with every switch idle and the output short just released, while in the filter the switches inject charge into the virtual grounds each cycle and their mismatch adds an offset that calibration never sees. The cold-start run of the same sample misses too (0.96 mV). Not fixed yet; candidates are deciding the trims with the switch phases running on a held input, and smaller or compensated switches at the virtual grounds. Both rows stand in signoff/pending.
+- **Residual up to a whole trim step on one side (second attempt).** With the first sequence every residual at tt sample 1 sat between -0.26 and -0.31 mV, and over four samples at tt they lay between -0.01 and -0.38 mV, never positive. The cal bench now prints the latch input just before each strobe, and it showed the cause. A trial integrated the offset with the trial code alone, which lies one DAC unit (half a step) above the bits already decided, so the search ended on the highest code whose trial still read positive, and the null lay up to a whole step (0.31 mV at tt, 0.34 mV at ff_hot) away, always on the same side. The two conditions agree: ota1 of sample 1 ended with +29.5 mV at the latch at 16.9 mV a unit, which predicts -0.27 mV in the filter, and the filter read -0.266 mV (ota3, -0.256 predicted, -0.258 read). Switch charge injection, the first suspect, is not the cause. The sequencer now opens the trial OTA's short at the falling edge inside the first trial cycle, so that the OTA integrates for a whole cycle, half with the trial code and half with its complement (trial bit clear, lower bits set), one unit below the decided bits. The latch then compares the offset with the midpoint between the codes that remain, and the search ends within half a step. The sequence keeps its 60 cycles.
+- **Latch decision flipped by the solver.** After that change ota1 of mismatch sample 2 ran to the top code at tt and ff_hot (residual -1.60 and 0.78 mV), although the latch input of its first trial read the right sign. A probe of the latch showed the StrongARM output reversing within 3 ns of the rising clock edge, while its strobe was still high and its inputs were unchanged, and the sequencer sampled the reversed value. With gear, or with tighter tolerances, the latch held. It was trapezoidal ringing on the regenerating nodes at trtol 20, so the whole-circuit benches now use gear at the same tolerances, at 1.26 times the CPU a cycle. The earlier residual misses at ff_hot (0.62 mV and 0.96 mV cold) may have had the same cause.
+
