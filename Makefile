@@ -6,7 +6,7 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim layout lint test-seq test coeffs sim blocks crossed review cpu sweep check clean
+.PHONY: all cosim layout lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
 
 all: cosim layout test-seq
 
@@ -71,7 +71,7 @@ coeffs:
 	tclsh scripts/coeffs.tcl
 
 # WHOLE FILTER AT TT
-sim: cosim
+sim: cosim layout
 	for bench in $(WHOLE); do \
 		signoff sim signoff/lapis.toml $$bench --corner tt --out $(BUILD)/sim/$$bench || exit 1; \
 	done
@@ -79,7 +79,7 @@ sim: cosim
 # BLOCK BENCHES
 # The review's block checks, outside sign-off, at the corners given.
 BLOCK_BENCHES := ota_block ota_trim tg_ron cmp logic_smoke
-blocks:
+blocks: cosim layout
 	for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
 		signoff sim benches/blocks.toml $$bench --corner $$corner --out $(BUILD)/blocks/$$bench-$$corner || exit 1; \
 	done; done
@@ -88,9 +88,16 @@ blocks:
 # Records too long for sign-off, at tt: the tone-off floor of the attenuation
 # record on nominal devices, and, on four mismatch samples, the raw offset after
 # 150 and 300 cycles of reset and the offset at 85 C with trims found at -40 C.
-review: cosim
+review: cosim layout
 	signoff sim benches/blocks.toml tone_off --corner tt -j 1 --out $(BUILD)/review/tone_off
 	signoff sim benches/blocks.toml raw_settle drift --corner tt --samples 4 -j 4 --out $(BUILD)/review/mismatch
+
+# FULL-LENGTH RECORDS
+# Each shortened sign-off record once more at tt with longer settling, the
+# calibration on mismatch sample 1 as in sign-off.
+records: cosim layout
+	signoff sim benches/blocks.toml atten_full passband_full --corner tt -j 2 --out $(BUILD)/records/nominal
+	signoff sim benches/blocks.toml cal_full --corner tt --samples 1 -j 1 --out $(BUILD)/records/cal_full
 
 # CROSSED CORNERS
 # The block benches at the seven crossings of benches/crossed.toml, outside CI, two runs of
@@ -98,7 +105,7 @@ review: cosim
 # of the three that their rows sweep.
 CROSSED_BENCHES := ota_block ota_trim tg_ron cmp logic_smoke clocks stability startup
 CROSSED_CORNERS := ss_hot_low_v:85 ff_cold:-40 ff_hot_low_v:85 sf:27 fs:27 ss_cold_rc_low:-40 ff_hot_rc_high:85
-crossed: cosim
+crossed: cosim layout
 	mkdir -p $(BUILD)/crossed
 	printf '%s\n' $(foreach b,$(CROSSED_BENCHES),$(foreach c,$(CROSSED_CORNERS),$(b):$(c))) | \
 	xargs -P 2 -I{} sh -c 'b=$${1%%:*}; r=$${1#*:}; c=$${r%%:*}; t=$${r##*:}; at=""; \
@@ -107,8 +114,9 @@ crossed: cosim
 			> $(BUILD)/crossed/$$b-$$c.log 2>&1; echo "$$b $$c exit $$?"' _ {}
 
 # CPU OF ONE CLOCK CYCLE
-# Twenty cycles of the whole circuit, alone on the machine for a fair figure.
-cpu: cosim
+# Twenty cycles of the whole circuit with the first biquad extracted and twenty
+# with its schematic, alone on the machine for a fair figure.
+cpu: cosim layout
 	for corner in tt ss_cold; do \
 		signoff sim benches/blocks.toml cpu --corner $$corner -j 1 --out $(BUILD)/cpu/$$corner || exit 1; \
 	done
@@ -116,8 +124,8 @@ cpu: cosim
 # EVERY BENCH AT EVERY CORNER
 # The simulations of sign-off, one bench and corner a run, four runs of two
 # cores at a time. Passband and supply current run at tt only, as their rows do.
-SWEEP := $(foreach c,tt ss_cold ff_hot,cal:$(c) atten:$(c) noise:$(c) clocks:$(c) stability:$(c) startup:$(c)) passband:tt idd:tt
-sweep: cosim
+SWEEP := $(foreach c,tt ss_cold ff_hot,cal:$(c) atten:$(c) noise:$(c) clocks:$(c) stability:$(c) startup:$(c)) passband:tt idd:tt cpu:tt
+sweep: cosim layout
 	mkdir -p $(BUILD)/sweep
 	printf '%s\n' $(SWEEP) | xargs -P 4 -I{} sh -c 'b=$${1%%:*}; c=$${1##*:}; \
 		signoff sim signoff/lapis.toml $$b --corner $$c -j 2 --out $(BUILD)/sweep/$$b-$$c > $(BUILD)/sweep/$$b-$$c.log 2>&1; \
@@ -129,4 +137,4 @@ check: cosim layout test-seq test
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
-	rm -rf $(COSIM_DIR) $(BUILD)/seq $(BUILD)/sim $(BUILD)/blocks
+	rm -rf $(COSIM_DIR) $(LAYOUT_DIR) $(BUILD)/seq $(BUILD)/sim $(BUILD)/blocks
