@@ -32,7 +32,11 @@ $(COSIM_DIR)/lapis_seq.so: $(SEQ_COSIM) $(SEQ_RTL)
 # the extracted netlist with parallel devices merged, which sign-off simulates.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT_DIR := $(BUILD)/layout
-layout: $(LAYOUT_DIR)/lapis_bq1_merged.spice $(LAYOUT_DIR)/lapis_bq1_schematic.spice
+layout: $(LAYOUT_DIR)/lapis_bq1_merged.spice $(LAYOUT_DIR)/lapis_bq1_schematic.spice $(LAYOUT_DIR)/lapis_bq1_lvs.spice
+
+# The drawn block's schematic with the subcircuits drawn inside it, for LVS.
+$(LAYOUT_DIR)/lapis_bq1_lvs.spice: cells/lapis_bq1.spice cells/lapis_ota.spice cells/lapis_tg.spice $(LAYOUT_DIR)/lapis_bq1.gds
+	cat cells/lapis_bq1.spice cells/lapis_ota.spice cells/lapis_tg.spice > $@
 
 # The stability bench breaks each OTA's loop at devices found by name, so it reads
 # the first biquad's OTAs in a renamed copy of its schematic.
@@ -132,8 +136,17 @@ sweep: cosim layout
 		echo "$$b $$c exit $$?"' _ {}
 
 # CONTINUOUS INTEGRATION
+# The wall time of each bench run is read from its folder: from the command
+# file written at its start to the last file it wrote.
 check: cosim layout test-seq test
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "== wall time of each bench run"; \
+	for run in $(BUILD)/signoff/*/spec/*/*/; do \
+		start=$$(stat -c %Y $$run*.cmd 2>/dev/null | sort -n | head -n 1); \
+		end=$$(find $$run -type f -printf '%T@\n' | sort -n | tail -n 1); \
+		[ -n "$$start" ] && [ -n "$$end" ] || { echo "$$run: no times"; status=1; continue; }; \
+		awk -v run="$${run#$(BUILD)/signoff/}" -v s="$$start" -v e="$$end" 'BEGIN { printf "%-45s %6.0f s\n", run, e - s }'; \
+	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

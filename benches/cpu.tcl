@@ -9,10 +9,7 @@ set results {}
 foreach schematic {0 1} name {extracted schematic} {
     set bench::schematic_bq1 $schematic
     set deck [bench::top_deck cpu_$name "0.9" "0.9" 2 $cycles "v(outp) v(outn) v(cal_done)"]
-    lassign [bench::ngspice $deck] log cpu wall
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
+    lassign [bench::ngspice $deck] log cpu wall text
     set redefined [regexp {redefinition of \.subckt lapis_bq1\y} $text]
     if {$redefined != $schematic} {
         error "the $name run did not simulate the first biquad it was meant to"

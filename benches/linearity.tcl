@@ -32,10 +32,14 @@ foreach level $levels {
         "let out = outp_level - outn_level" "echo \"level $level out \$&out\"" "rusage time" "destroy all"
 }
 
+# The bias and the clock generator are the bench's sources, from their
+# schematics in cells/, since only the drawn biquad is judged here.
 set channel [open $deck w]
 puts $channel "* lapis_bq1 static linearity
 .include [bench::env HEADER]
 .include [bench::env NETLIST]
+.include [bench::local_copy cells/lapis_bias.spice]
+.include [bench::local_copy cells/lapis_clkgen.spice]
 
 * SUPPLY, BIAS AND CLOCKS
 vsupply vdd 0 {vdd}
@@ -74,10 +78,7 @@ save v(outp) v(outn)
 .end"
 close $channel
 
-lassign [bench::ngspice $deck] log cpu wall
-set channel [open $log r]
-set text [read $channel]
-close $channel
+lassign [bench::ngspice $deck] log cpu wall text
 set times {}
 foreach {line seconds} [regexp -all -inline -line {Total analysis time \(seconds\) =\s*(\S+)} $text] {
     lappend times $seconds

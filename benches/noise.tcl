@@ -142,14 +142,11 @@ alter vunit acmag = 0
 .endc
 .end"
 close $channel
-lassign [bench::ngspice $deck] log cpu wall
+lassign [bench::ngspice $deck] log cpu wall text
 
 # OPERATING POINT
 # No figure is reported unless every OTA input sits within 20 mV of vcmi and
 # every output within 20 mV of vcmo.
-set channel [open $log r]
-set text [read $channel]
-close $channel
 foreach name {vcmo vcmi c_unit} {
     if {![regexp -line "^$name = (\\S+)" $text -> $name] || ![measure::is_number [set $name]]} {
         error "the noise deck printed no $name"

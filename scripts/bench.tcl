@@ -175,7 +175,8 @@ proc bench::solver_options {} {
 # SIMULATION
 
 # Run ngspice on a deck in the run folder. Any error, abort or missing output
-# fails the bench, since a figure from a broken run is no figure.
+# fails the bench, since a figure from a broken run is no figure. Returns the
+# log's path, the CPU seconds, the wall seconds and the log's text.
 proc bench::ngspice {deck} {
     set log [file rootname $deck].log
     set started [clock milliseconds]
@@ -192,5 +193,5 @@ proc bench::ngspice {deck} {
         error "ngspice exited with an error on $deck: $message"
     }
     set cpu [lindex [regexp -all -inline {Total analysis time \(seconds\) =\s*(\S+)} $text] end]
-    return [list $log $cpu [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return [list $log $cpu [expr {([clock milliseconds] - $started) / 1000.0}] $text]
 }

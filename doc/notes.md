@@ -54,3 +54,14 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **Residual up to a whole trim step on one side (second attempt).** With the first sequence every residual at tt sample 1 sat between -0.26 and -0.31 mV, and over four samples at tt they lay between -0.01 and -0.38 mV, never positive. The cal bench now prints the latch input just before each strobe, and it showed the cause. A trial integrated the offset with the trial code alone, which lies one DAC unit (half a step) above the bits already decided, so the search ended on the highest code whose trial still read positive, and the null lay up to a whole step (0.31 mV at tt, 0.34 mV at ff_hot) away, always on the same side. The two conditions agree: ota1 of sample 1 ended with +29.5 mV at the latch at 16.9 mV a unit, which predicts -0.27 mV in the filter, and the filter read -0.266 mV (ota3, -0.256 predicted, -0.258 read). Switch charge injection, the first suspect, is not the cause. The sequencer now opens the trial OTA's short at the falling edge inside the first trial cycle, so that the OTA integrates for a whole cycle, half with the trial code and half with its complement (trial bit clear, lower bits set), one unit below the decided bits. The latch then compares the offset with the midpoint between the codes that remain, and the search ends within half a step. The sequence keeps its 60 cycles.
 - **Latch decision flipped by the solver.** After that change ota1 of mismatch sample 2 ran to the top code at tt and ff_hot (residual -1.60 and 0.78 mV), although the latch input of its first trial read the right sign. A probe of the latch showed the StrongARM output reversing within 3 ns of the rising clock edge, while its strobe was still high and its inputs were unchanged, and the sequencer sampled the reversed value. With gear, or with tighter tolerances, the latch held. It was trapezoidal ringing on the regenerating nodes at trtol 20, so the whole-circuit benches now use gear at the same tolerances, at 1.26 times the CPU a cycle. The earlier residual misses at ff_hot (0.62 mV and 0.96 mV cold) may have had the same cause.
 
+## Layout of the first biquad
+
+- **Four minutes to draw the array.** Each of the 1,140 capacitor units (978 and a ring of dummies) was its own generator call, and the generator redraws its cell every time. The array now calls the generator once and places the other units as copies of that cell, which gives the same GDS in about a second.
+- **Extracted netlist eight times the schematic's devices.** Magic extracts every finger and every capacitor unit as a device of its own: 1,700 devices against 208 instances in the schematic, which would have cost far more than the 1.3 times a schematic cycle that sign-off allows. `make layout` writes a netlist of its own with `ext2spice merge aggressive` and with the parallel units of each capacitor folded into one instance (214 devices). signoff accepts it because it matches the schematic and holds 11,449 fF of the 12,050 fF in Magic's own extraction.
+- **Probes of the OTA's inner nets.** The stability bench reaches ts, fa, fb, cmc and vbn inside each OTA and cancels the gm of devices it finds by name. An unlabelled net is named after its coordinates, so those five nets are now labelled in the OTA layout, but device names do not survive extraction. The stability bench therefore reads the first biquad's OTAs in a copy of its schematic, renamed lapis_bq1_schematic by `make layout`. Its margins do not see the extracted wiring, which adds about 62 fF to each virtual ground (72 fF in all against the 10 fF the schematic estimated).
+- **Estimated wire loads gone from lapis_bq1.** LVS refuses ideal capacitors in a drawn cell, and the extracted netlist carries the real ones, so the estimates were taken out of cells/lapis_bq1.spice. The second biquad and the top keep theirs.
+
+## Crossed corners
+
+- **OTA unity-gain frequency under 1 MHz at two crossings.** With 12 pF a side it reads 0.93 MHz at ss, 1.62 V, 85 C and 0.88 MHz at ff, 1.98 V, 85 C with high R and C (`make crossed`), because the bias current follows the high-resistance poly and gm falls when hot. A 20% larger current out of lapis_bias (xo1 to xo4 at W 4.8) gave 1.13 and 1.06 MHz but took the least gain over +-0.3 V at ss, 1.62 V, 85 C from 69 to 62 dB, against 66 dB, so it was taken back. The miss stands in signoff/pending. The phases are 25 us long, so the OTAs still settle to 0.1% many times over.
+
