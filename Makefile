@@ -136,10 +136,15 @@ sweep: cosim layout
 		echo "$$b $$c exit $$?"' _ {}
 
 # CONTINUOUS INTEGRATION
+# The configurations run side by side, each into its own log, printed in turn.
 # The wall time of each bench run is read from its folder: from the command
 # file written at its start to the last file it wrote.
 check: cosim layout test-seq test
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@status=0; pids=""; for config in $(CONFIGS); do \
+		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
 	echo "== wall time of each bench run"; \
 	for run in $(BUILD)/signoff/*/spec/*/*/; do \
 		start=$$(stat -c %Y $$run*.cmd 2>/dev/null | sort -n | head -n 1); \

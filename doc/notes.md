@@ -57,7 +57,8 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 ## Layout of the first biquad
 
 - **Four minutes to draw the array.** Each of the 1,140 capacitor units (978 and a ring of dummies) was its own generator call, and the generator redraws its cell every time. The array now calls the generator once and places the other units as copies of that cell, which gives the same GDS in about a second.
-- **Extracted netlist eight times the schematic's devices.** Magic extracts every finger and every capacitor unit as a device of its own: 1,700 devices against 208 instances in the schematic, which would have cost far more than the 1.3 times a schematic cycle that sign-off allows. `make layout` writes a netlist of its own with `ext2spice merge aggressive` and with the parallel units of each capacitor folded into one instance (214 devices). signoff accepts it because it matches the schematic and holds 11,449 fF of the 12,050 fF in Magic's own extraction.
+- **Extracted netlist eight times the schematic's devices.** Magic extracts every finger and every capacitor unit as a device of its own: 1,700 devices against 208 instances in the schematic, which would have cost far more than the 1.3 times a schematic cycle that sign-off allows. `make layout` writes a netlist of its own (216 devices), which signoff accepts because it matches the schematic and holds 11,449 fF of the 12,050 fF in Magic's own extraction.
+- **Mismatch of one finger.** The first merged netlist came from `ext2spice merge aggressive`, which gives parallel fingers as m. The kit draws one mismatch sample for an m group at the size of one finger, so the extracted OTAs of the first biquad read raw offsets up to 9.8 mV at tt (ota2 of sample 3, 0.32 mV for the same sample on the schematic), and the merge had also folded the DAC reference's W 1 device into its W 0.42 devices as a fractional m of 5.38, which moves it to another width bin. The project's extraction script now merges only fingers of one width in parallel, into one device of their total width with nf, as the schematic writes them, and leaves devices of other widths apart.
 - **Probes of the OTA's inner nets.** The stability bench reaches ts, fa, fb, cmc and vbn inside each OTA and cancels the gm of devices it finds by name. An unlabelled net is named after its coordinates, so those five nets are now labelled in the OTA layout, but device names do not survive extraction. The stability bench therefore reads the first biquad's OTAs in a copy of its schematic, renamed lapis_bq1_schematic by `make layout`. Its margins do not see the extracted wiring, which adds about 62 fF to each virtual ground (72 fF in all against the 10 fF the schematic estimated).
 - **Estimated wire loads gone from lapis_bq1.** LVS refuses ideal capacitors in a drawn cell, and the extracted netlist carries the real ones, so the estimates were taken out of cells/lapis_bq1.spice. The second biquad and the top keep theirs.
 
