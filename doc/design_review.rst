@@ -1,14 +1,20 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before design work. The first review (R1 to R13)
-worked concrete cases through the plan by hand; the second (S1 to S4) came
-later from a reading of the plan and the specification. The table gives each
-failing case, its severity, the fix and the test or run that covers it, with
-its state in this tree. "Exists" means the test or run is in the project and
-runs; "met" means its figure holds at every corner where it runs. Figures come
-from the schematic, in the runs of `make sweep` and `make blocks` of
-20 December 2026.
+The plan was reviewed three times before design work. The first review (R1 to
+R13) worked concrete cases through the plan by hand; the second (S1 to S4) came
+later from a reading of the plan and the specification; the third (T1 to T5)
+read the plan's sections on layout, model, flow and CPU before the first
+biquad was drawn. The table gives each failing case, its severity, the fix and
+the test or run that covers it, with its state in this tree. "Exists" means the
+test or run is in the project and runs; "met" means its figure holds at every
+corner where it runs.
+
+Sign-off figures come from `signoff run signoff/lapis.toml` on commit aafc8d2
+(whole circuit, first biquad extracted) and `signoff run signoff/lapis_bq1.toml`
+on commit 849290b. Block figures come from `make blocks` and `make crossed`
+(schematic), and the review runs from `make review` and `make records` on
+commit 849290b, each named where it is used.
 
 .. list-table::
    :header-rows: 1
@@ -24,14 +30,14 @@ from the schematic, in the runs of `make sweep` and `make blocks` of
      - A pfet_01v8 pair needs 1.19 V of Vsg at 5 uA at ss, -40 C, which leaves the tail no headroom at 1.62 V.
      - serious
      - pfet_01v8_lvt pair in its own n-well; vcmi from a replica of tail and input device.
-     - benches/ota_block.sp (Vds - Vdsat of every device, tail margin, gain over +-0.3 V a side), make blocks.
-     - exists, met (make blocks)
+     - benches/ota_block.sp (Vds - Vdsat of every device, tail margin, gain over +-0.3 V a side), make blocks, make crossed.
+     - exists, met at the three locked corners and seven crossings (least gain 68.7 dB, at ff, 1.62 V, 85 C)
    * - R2
      - Standard transmission gates have a dead band near 0.8 to 1.1 V at ss_cold.
      - serious
      - lvt transmission gates with Ron C under 2 us; complementary drive on the output shorts.
-     - benches/tg_ron.sp (Ron from 0.3 to 1.3 V); static linearity of lapis_bq1 at nine levels; cal bench at ss_cold.
-     - Ron bench exists, met; cold-start calibration exists (rail start at ss_cold); linearity not built
+     - benches/tg_ron.sp (Ron from 0.3 to 1.3 V); row bq1_linearity (nine DC levels, lapis_bq1 extracted, ss_cold); cal bench at ss_cold starting from railed outputs.
+     - exists, met (Ron at most 27.6 kOhm; INL 0.0097% against 0.05%)
    * - R3
      - OTA inputs and CMFB sense nodes see only capacitors, so .op places them by leakage.
      - serious
@@ -43,19 +49,19 @@ from the schematic, in the runs of `make sweep` and `make blocks` of
      - serious
      - The cal bench reads each OTA's residual input offset; project row at most 0.5 mV.
      - cal.ota_residual_mv, row ota_residual.
-     - exists; met at tt and ss_cold, missed at ff_hot in one sample (0.62 mV), pending
+     - CAL_STATE
    * - R5
      - The trim step follows gm, which changes by 1.54 from -40 C to 85 C.
      - serious
      - Range at least +-4 mV at ss_cold, step at most 0.4 mV at ff_hot, odd-symmetric steering.
-     - benches/ota_trim.sp over every code, make blocks.
-     - exists, met (make blocks)
+     - benches/ota_trim.sp over every code, make blocks and make crossed.
+     - exists, met (least range -4.15 mV at ss, 1.62 V, 85 C; largest step 0.36 mV at ff, 85 C, high R and C)
    * - R6
-     - The CPU budget assumed 1 s a cycle.
+     - The CPU budget assumed 1 s per cycle.
      - serious
      - Seconds per cycle measured first; records set from settling; `minutes` on long benches.
-     - cpu_s_per_cycle printed by the whole-circuit benches.
-     - exists; 1.8 to 2 s a cycle, over the 1.5 s plan
+     - cpu_s_per_cycle printed by every whole-circuit bench; `make cpu`.
+     - exists; CPU_STATE
    * - R7
      - Dividing the clock for a half-passband setting aliases 9.95 kHz to 50 Hz.
      - serious for that setting
@@ -65,60 +71,90 @@ from the schematic, in the runs of `make sweep` and `make blocks` of
    * - R8
      - A rectangular DFT after the restart at cal_done reads 67 to 87 dB on an ideal 80 dB filter; one DC level carries the offset.
      - moderate
-     - Hann window over whole tone periods after 8 time constants; DC gain from +D and -D.
-     - tests/measure.test (ideal response restarted at sample 0, both tone phases, 80.0 +- 0.5 dB); benches/atten.tcl.
-     - tcltest exists, met; tone-off transistor run not built
+     - Hann window over whole tone periods after the slowest pole has settled; the DC level's offset bounded by a tone-off run.
+     - tests/measure.test (ideal response restarted at sample 0, both tone phases, 80.0 +- 0.5 dB); benches/atten.tcl; tone_off in `make review`.
+     - TONE_STATE
    * - R9
      - d_cosim holds outputs at 0 until the first step, so active-high shorts rail four OTAs at power-up.
      - moderate
      - All-zero outputs are the safe state; bridge thresholds from {vdd}; undecided latch samples counted.
-     - cal.undecided (row latch_undecided), cal.first_edge_out_mv.
-     - exists, met (no undecided sample, OTA outputs within 0.23 mV at the first edge); raw offset after 150 and 300 cycles not run
+     - cal.undecided (row latch_undecided), cal.first_edge_out_mv; raw_settle in `make review`.
+     - RAW_STATE
    * - R10
      - gap_ns read only p1 and p2, so a p1b taken ahead of the latch could overlap p2.
      - moderate
      - gap_ns is the smaller of the p1/p2 and p1b/p2b gaps.
      - benches/clocks.sp, row phase_gap.
-     - exists, met (make blocks)0
+     - exists, met (least 15.3 ns, at ff, 1.98 V, -40 C)
    * - R11
      - The first biquad needs about 900 units of 50 fF, not 300.
      - moderate
      - Budget about 1,000 units and 0.07 mm2; the coefficient script prints units a biquad.
-     - scripts/coeffs.tcl.
-     - exists, met (make blocks)1
+     - scripts/coeffs.tcl; layout/bq1_caps.tcl.
+     - exists; 978 units and 162 dummies drawn in 0.0755 mm2, the whole block 0.186 mm2
    * - R12
      - The kT/C budget used the integrating capacitor and left out the OTAs' sampled white noise.
      - moderate
      - The noise bench adds each OTA's sampled white noise through its noise gain.
      - benches/noise.tcl table by source; tests/noise.test checks one switched capacitor against the closed form.
-     - exists, met (make blocks)2
+     - NOISE_STATE
    * - R13
      - The supply table added to 105 uA, not 100.
      - moderate
      - Total 110 uA against 150.
-     - benches/idd.sp, row supply_current.
-     - exists, met (make blocks)3
+     - benches/idd.tcl, row supply_current.
+     - IDD_STATE
    * - S1
      - A part calibrated at -40 C and warmed to 85 C without a reset sees its trim correction grow by 1.5, so the output offset can exceed 4 mV.
      - serious
      - Trim unit current made to follow the input pair's gm over temperature; a run that calibrates cold and measures hot.
-     - benches/ota_trim.sp at -40, 27 and 85 C; a run that calibrates at -40 C and reads the offset at 85 C
-     - fix in the circuit (step within 3% at tt, 11% at ss); cold-to-hot run not built
+     - benches/ota_trim.sp at -40, 27 and 85 C; drift in `make review` (calibrate at -40 C, filter at 85 C with those trims, four samples at tt).
+     - DRIFT_STATE
    * - S2
      - With the clock stopped at power-up the switched-capacitor CMFB is unsettled when the first trim decisions are taken.
      - serious
      - 16 cycles with every short closed and the CMFB clocked before the first trial, 60 cycles in all.
-     - rtl/lapis_seq.sv and tests/seq; a mismatch run from discharged CMFB capacitors with immediate reset release.
-     - sequence fixed; cold start met at tt and ss_cold, residual missed at ff_hot in one sample (0.96 mV), pending
+     - rtl/lapis_seq.sv and tests/seq; the cal bench starts every sample cold (DC start with the clock stopped, reset released at the first edge).
+     - COLD_STATE
    * - S3
      - gap_ns can pass while gates of opposite phases conduct together.
      - moderate
      - Project row on the gap from the later turn-off of one phase's two gate signals to the earlier turn-on of the other's.
      - clocks.tg_gap_ns, row switch_phase_gap.
-     - exists, met
+     - exists, met (least 15.1 ns, at ff, 1.98 V, -40 C)
    * - S4
      - Signed offset and model difference are held only to an upper limit, so a large negative value passes.
      - moderate
      - Offsets, residuals and the model difference are magnitudes, taken before any worst pick.
      - benches/cal.tcl prints magnitudes; tests/measure.test picks -6 mV over +1 mV in both orders.
      - fixed for offsets and residuals; model difference waits for the model
+   * - T1
+     - The plan asked the sequencer bench for all-zero outputs while reset is held, which would stop the filter and read a raw offset near zero. The sequencer already runs the filter at mid-scale trims under reset; the fault was in the plan's text.
+     - serious (text)
+     - While reset is held the filter runs at mid-scale trims; all-zero outputs hold only before the first clock edge.
+     - tests/seq (reset-held levels checked in every case); the cal bench reads offset_raw_mv with reset asserted again after calibration.
+     - cal bench exists and reads it; the model-based sequencer bench is not built (pending)
+   * - T2
+     - With every lever the plan still came to about 7,500 whole-circuit cycles, before the extracted biquad, the model, LVS, the flow and the faults.
+     - serious
+     - Budget in cycles: at most 6,500, an extracted cycle at most 1.3 times a schematic one; one atten record a corner on nominal devices.
+     - cpu_s_per_cycle of every whole-circuit bench; row extracted_cycle_cpu (cpu bench, side by side); wall time of each bench run printed by `make check`.
+     - T2_STATE
+   * - T3
+     - A damping capacitor one unit low moves the 100 Hz gain by about 0.3 dB, so ripple_db can pass and the planted capacitor fault goes uncaught.
+     - moderate
+     - The slip is chosen from its computed effect to cross a locked limit clearly, with the expected figure beside the fault entry.
+     - The fault entry, run by signoff.
+     - not built; it comes with the model (pending)
+   * - T4
+     - The cal bench probes the OTA inputs inside lapis_bq1, which the extracted netlist names after coordinates unless they are labelled.
+     - moderate
+     - Every probed inner net is labelled in the layout with its schematic name; a missing probe fails the bench.
+     - cal bench on the extracted first biquad (gap, gan, gbp, gbn labelled in layout/lapis_bq1.tcl).
+     - T4_STATE
+   * - T5
+     - gap_ns compares p1 with p2 and p1b with p2b only, so a p1b of the wrong polarity or skewed beyond the gap could overlap the other phase.
+     - moderate
+     - Covered by the project row switch_phase_gap, which measures from the later turn-off of one phase's two gates to the earlier turn-on of the other's, each edge searched on its own.
+     - clocks bench; the planted clock fault.
+     - row exists and is met; the planted clock fault is not built (pending), so the wrong-polarity case is not simulated yet

@@ -1,6 +1,6 @@
 # Block benches
 
-These benches check single blocks against the plan's budgets and the review's findings. They gate nothing in sign-off; `make blocks` runs them, one bench and corner a run, through `signoff sim benches/blocks.toml BENCH --corner CORNER`. Every figure here comes from that run on the schematic, nominal devices, on the tree of 20 December 2026, unless it says otherwise.
+These benches check single blocks against the plan's budgets and the review's findings. They gate nothing in sign-off; `make blocks` runs them, one bench and corner a run, through `signoff sim benches/blocks.toml BENCH --corner CORNER`. Every figure here comes from that run on the schematic, nominal devices, on the cells of commit 595f639, unless it says otherwise. The block cells have not changed since.
 
 ## OTA in its integrator network (benches/ota_block.sp)
 
@@ -57,7 +57,7 @@ lapis_logic alone, with a scripted latch answer, checks the co-simulated sequenc
 
 ## Crossed corners
 
-We ran each block bench once at seven crossings of process, supply, temperature and passives that the specification's ranges allow and the three locked corners leave out. These are schematic runs on nominal devices, made on 20 December 2026 on the tree of that day, outside CI, and they gate nothing. The configuration is benches/crossed.toml. It includes signoff/lapis.limits.toml, so the locked corners and the specification rows come with it unchanged, and it adds only the seven crossings below. `signoff validate benches/crossed.toml` accepts it.
+We ran each block bench once at seven crossings of process, supply, temperature and passives that the specification's ranges allow and the three locked corners leave out. These are schematic runs on nominal devices, made on the cells of commit 595f639 outside CI, and they gate nothing. The stability runs read the first biquad's schematic with its estimated wire loads, which the drawn biquad has since replaced; the other blocks are unchanged. The configuration is benches/crossed.toml. It includes signoff/lapis.limits.toml, so the locked corners and the specification rows come with it unchanged, and it adds only the seven crossings below. `signoff validate benches/crossed.toml` accepts it.
 
 | Corner | Process | vdd | Temperature | R and C |
 |---|---|---|---|---|
@@ -71,7 +71,7 @@ We ran each block bench once at seven crossings of process, supply, temperature 
 
 ### How we ran them
 
-We made 56 runs, eight benches at seven crossings, each with one command of the form below and at most two at a time on the shared machine. The stability and startup rows sweep -40, 27 and 85 C at every corner, which would move a crossing off its own temperature and triple the run, so those two benches got `--at temp=T` with the crossing's own temperature. A `make crossed` target that runs the same list is in build/crossed/Makefile.fragment for the owner to paste.
+We made 56 runs, eight benches at seven crossings, each with one command of the form below and at most two at a time on the shared machine. The stability and startup rows sweep -40, 27 and 85 C at every corner, which would move a crossing off its own temperature and triple the run, so those two benches got `--at temp=T` with the crossing's own temperature. `make crossed` runs the same list.
 
 | Bench | Command, with CORNER one of the seven and T its temperature | Wall time a run |
 |---|---|---|
@@ -303,14 +303,10 @@ Each crossing ran at its own temperature only.
 - **Clock gaps at ff_cold.** The least phase gap is 15.3 ns and the least switch gap 15.07 ns (14.71 ns between the CMFB phases), below the 17 ns that doc/notes.md gives for ff_hot and still three times the 5 ns of the rows. Its edges are also the quickest of all crossings (3.7 ns), so fast devices at -40 C shorten the ramps that make the gap.
 - **Solver fallbacks in stability.** At ff_cold, ff_hot_low_v, fs, ss_cold_rc_low and ff_hot_rc_high, ngspice's gmin stepping failed on the operating points, and at ff_hot_low_v and ff_hot_rc_high source stepping failed too, before the transient operating point converged. op_ok and loop_meas_ok read 1 at every crossing, so the figures stand.
 
-### Proposed fixes
+### What we did about it
 
-We changed no circuit. For the owner of lapis_bias and lapis_ota to choose from:
-
-1. Give the OTA bias a larger PTAT share (xm1 against xm2 in lapis_bias), so that the pair's gm holds at 85 C. This also moves the trim step over temperature, which was flattened on purpose (doc/notes.md), so ota_trim must be rerun at -40 C and 85 C at each process corner, and the down range at ss_hot_low_v has only about 4% in hand.
-2. Or raise the OTA bias current. 1 MHz is 14% above 0.879 MHz, so if gm follows the current as in weak inversion, about 15% more current is needed. The supply current then rises in proportion and must be checked against the 150 uA supply_current row at tt; we have no whole-circuit current figure from today to judge that.
-3. Or restate the budget. If the whole circuit settles within its 25 us half cycle at 0.88 MHz, the 1 MHz budget has margin to give. That needs atten and cal at ss_hot_low_v and ff_hot_rc_high, about 15 minutes each, which we did not run.
-4. For the stability deck, a nodeset on the capacitor-only nodes would spare the operating point its fallbacks. This touches the bench, not the circuit.
+- **Unity-gain frequency.** We tried 20% more current out of lapis_bias into every OTA (xo1 to xo4 at W 4.8). The unity-gain frequency then read 1.13 MHz at ss_hot_low_v and 1.06 MHz at ff_hot_rc_high, but the least gain over +-0.3 V a side at ss_hot_low_v fell from 69.0 to 62.2 dB, against 66 dB, because the larger Vdsat eats the swing at 1.62 V. The change was taken back, and the miss stands in signoff/pending as ota_ugf_crossed. The phases are 25 us long, so the OTAs still settle to 0.1% many times over at 0.88 MHz. Giving the bias a larger PTAT share is the next candidate, with the trim step over temperature checked again.
+- **Stability operating points.** The deck prints every OTA's input and output levels and refuses a margin unless they sit within 20 mV of vcmi and vcmo, which they did at every crossing. We added no nodeset.
 
 ### What we did not run
 
