@@ -6,7 +6,7 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim layout lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
+.PHONY: all cosim layout layout-picture lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
 
 all: cosim layout test-seq
 
@@ -53,6 +53,11 @@ $(LAYOUT_DIR)/lapis_bq1.gds: $(wildcard layout/*.tcl)
 $(LAYOUT_DIR)/lapis_bq1_merged.spice: $(LAYOUT_DIR)/lapis_bq1.gds layout/extract_bq1.tcl
 	cd $(LAYOUT_DIR) && $(MAGIC) ../../layout/extract_bq1.tcl < /dev/null > extract.log 2>&1 || { tail -n 30 extract.log; exit 1; }
 	@test -f $@ || { tail -n 30 $(LAYOUT_DIR)/extract.log; exit 1; }
+
+# The picture of the drawn block in doc/.
+layout-picture: layout
+	klayout -zz -r layout/plot_bq1.py
+	@test -s doc/lapis_bq1_layout.png
 
 # SEQUENCER CHECKS
 lint:
