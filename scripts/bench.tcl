@@ -112,7 +112,7 @@ proc bench::top_deck {name input_p input_n reset_cycles stop_cycle saves {extra 
 
 * SUPPLY AND CONTROL
 vsupply vdd 0 {vdd}
-vclock clock_source 0 [clock_wave]
+vclock clock_source 0 [clock_wave $stop_cycle]
 rclock clock_source clk 1k
 vreset reset_source 0 pwl($reset_wave)
 rreset reset_source reset 1k
@@ -143,22 +143,30 @@ wrdata [file join [env DIR] $name.txt] $saves
 }
 
 # The bench clock: 5 ns edges, high for half the period less one edge, first
-# rising edge at clock_delay. Its waveform has a corner every nanosecond for
-# 11 ns after each rising edge. The corners force short time steps there,
-# because one step across that edge, where the sequencer reads the latch while
-# its strobe is still high, let the solver settle the regenerated StrongARM in
-# its other state (seen with gear and with trapezoidal integration, at trtol 7
-# and 20); with the forced steps it holds.
-proc bench::clock_wave {} {
+# rising edge at clock_delay, written out corner by corner up to cycle last.
+# Its waveform has a corner every nanosecond for 15 ns after each rising edge.
+# The corners force short time steps there, because one step across that edge,
+# where the sequencer reads the latch while its strobe is still high, let the
+# solver settle the regenerated StrongARM in its other state (seen with gear and
+# with trapezoidal integration, at trtol 7 and 20); with the forced steps it
+# holds. A repeated waveform (r=) does not serve, since ngspice sets breakpoints
+# only in its first period.
+proc bench::clock_wave {last} {
     variable period
     variable clock_delay
-    set points {0 0}
-    for {set n 1} {$n <= 11} {incr n} {
-        lappend points ${n}n [expr {$n < 5 ? "{[format %.1f [expr {0.2 * $n}]]*vdd}" : "{vdd}"}]
+    set lines [list "pwl(0 0"]
+    for {set cycle 0} {$cycle <= $last} {incr cycle} {
+        set edge [expr {$clock_delay + $cycle * $period}]
+        set points {}
+        for {set n 0} {$n <= 15} {incr n} {
+            set level [expr {$n < 5 ? "{[format %.1f [expr {0.2 * $n}]]*vdd}" : "{vdd}"}]
+            lappend points [format %.9e [expr {$edge + $n * 1e-9}]] [expr {$n == 0 ? 0 : $level}]
+        }
+        lappend points [format %.9e [expr {$edge + $period / 2.0}]] {{vdd}} [format %.9e [expr {$edge + $period / 2.0 + 5e-9}]] 0
+        lappend lines "+ [join $points]"
     }
-    lappend points [format %.6g [expr {$period / 2.0}]] {{vdd}} [format %.6g [expr {$period / 2.0 + 5e-9}]] 0 \
-        [format %.6g $period] 0
-    return "pwl([join $points]) td=$clock_delay r=0"
+    lappend lines "+ )"
+    join $lines \n
 }
 
 # Solver settings of every whole-circuit transient. Nearly all time points fall
