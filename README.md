@@ -2,7 +2,11 @@
 
 LAPIS is a self-calibrating fourth-order switched-capacitor low-pass filter for the rate channel of a vibratory gyroscope interface, on the SKY130 1.8 V devices. It passes 100 Hz, attenuates everything from 1 kHz up by at least 60 dB with an inverse-Chebyshev response sampled at 20 kHz, and trims the offset of its four OTAs at every reset release. Supply 1.62 to 1.98 V, -40 to 85 C.
 
-Two Fleischer-Laker biquads in cascade hold two fully differential folded-cascode OTAs each. Every OTA has a switched-capacitor CMFB and a 5-bit current trim DAC. At reset release a SystemVerilog sequencer closes every short for 16 cycles, then binary-searches each trim in turn, reading the sign of the open-loop OTA with one StrongARM latch, and starts the filter 60 cycles after release.
+Two Fleischer-Laker biquads in cascade hold two fully differential folded-cascode OTAs each. Every OTA has a switched-capacitor CMFB and a 5-bit current trim DAC. At reset release a SystemVerilog sequencer closes every short for 16 cycles, then searches each trim in turn, bit by bit. In each trial the open OTA integrates its offset for one cycle, half with the trial code and half with its complement, and one StrongARM latch reads the sign, so the search ends within half a trim step of the null. The filter starts 60 cycles after release.
+
+The first biquad is drawn in Magic from the kit's device generators (layout/, `make layout`), and sign-off simulates its extracted netlist. The rest of the circuit is simulated from its schematic.
+
+![lapis_bq1 as drawn, 544 x 341 um](doc/lapis_bq1_layout.png)
 
 ```
  inp,inn (0.9 V CM, 10 kOhm source)
@@ -51,27 +55,46 @@ The whole circuit holds 620 transistors. One clock cycle costs 2.41 s of CPU at 
 
 ## Use
 
-On a fresh machine of the project's kind (the SKY130 kit under `$PDK_ROOT`, ngspice, Verilator and signoff on the path):
+On a fresh machine of the project's kind (the SKY130 kit under `$PDK_ROOT`, ngspice, Verilator, Magic, Netgen, KLayout and signoff on the path):
 
 ```
-make sim      # the whole filter at tt on transistors, with the sequencer co-simulated; prints its figures
-make check    # what CI runs: builds the co-simulation, runs every test, then signoff on every configuration
+make sim      # the whole filter at tt, first biquad extracted, sequencer co-simulated; prints its figures
+make check    # what CI runs: builds the co-simulation and the layout, runs every test, then signoff on every configuration
 ```
 
-`make check` is the test command; `.ci/run` installs the Debian packages it uses and calls it. Other targets: `make coeffs` prints the capacitor units of both biquads, `make blocks` runs the review's block benches at three corners, `make sweep` runs every sign-off bench at every corner one by one, and `make test-seq` runs the sequencer testbench in Icarus.
+`make check` is the test command; `.ci/run` installs the Debian packages it uses and calls it. Other targets:
+
+| Target | What it does |
+|---|---|
+| `make layout` | draws lapis_bq1 into build/layout and writes its merged extraction |
+| `make layout-picture` | redraws doc/lapis_bq1_layout.png from the built GDS |
+| `make coeffs` | prints the capacitor units of both biquads |
+| `make blocks` | the review's block benches at the three corners |
+| `make crossed` | the block benches at seven crossed corners (doc/blocks.md) |
+| `make review` | the tone-off floor, the raw offset after 150 and 300 cycles of reset, and calibration at -40 C read at 85 C |
+| `make records` | each shortened sign-off record once more at full length |
+| `make cpu` | CPU of one clock cycle, extracted against schematic |
+| `make sweep` | every sign-off bench at every corner, one run at a time |
+| `make test-seq` | the sequencer testbench in Icarus |
 
 ## Sign-off
 
-The project is judged by `signoff`, which the project needs installed (`signoff help`). It reads `signoff/lapis.toml`, which includes `signoff/lapis.limits.toml`, the project's copy of the locked rows, and simulates every bench at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C). Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list in `signoff/pending`, which CI prints and which holds each unmet or unbuilt row, part and planted fault with its reason.
+The project is judged by `signoff`, which the project needs installed (`signoff help`). Two configurations are run, each including the project's copy of its locked limits:
+
+- `signoff/lapis.toml` (kind models) simulates every bench of the whole circuit and its blocks at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the first biquad extracted.
+- `signoff/lapis_bq1.toml` (kind analog) holds the drawn first biquad to DRC, LVS and extraction, runs its static linearity on the extracted netlist, and plants the open-via layout fault.
+
+Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list in `signoff/pending`, which CI prints and which holds each unmet or unbuilt row, part and planted fault with its reason.
 
 ## Layout of the tree
 
 | Folder | Contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit a block; lapis_bq1, lapis_bq2, lapis_top and lapis_logic are levels above the leaf cells |
+| cells/ | one hand-written SPICE subcircuit a block; lapis_bq2, lapis_top and lapis_logic are levels above the leaf cells |
+| layout/ | the Magic Tcl that draws lapis_bq1 (OTA, switch column, capacitor array, the join), its extraction script and its picture script |
 | rtl/ | the sequencer and its co-simulation shell |
 | benches/ | ngspice decks and Tcl command benches |
 | scripts/ | coefficient derivation, DFT, worst pick, noise sums, whole-circuit deck writer |
-| tests/ | tcltest tests of the scripts, the sequencer testbench, and test inputs in tests/cases/ |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | review table, design notes |
+| tests/ | tcltest tests of the scripts, the sequencer testbench, test inputs in tests/cases/, planted faults in tests/faults/ |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | review table, design notes, block bench figures, layout picture |

@@ -43,7 +43,8 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
   - atten: one record a corner on nominal devices (3 x 465), a single DC level of 0.2 V with a 0.4 V tone, window of six tone periods opening 280 samples after cal_done.
   - passband: window opening 200 samples after cal_done instead of 300 (665 cycles).
   - idd: reset released at the first edge and ten cycles averaged from cycle 62 (72 cycles).
-  Sign-off now runs 6,452 whole-circuit cycles.
+  - cpu: twenty cycles with the first biquad extracted and twenty from its schematic, side by side (40 cycles, tt only).
+  Sign-off now runs 6,492 whole-circuit cycles (cal 4,320, atten 1,395, passband 665, idd 72, cpu 40).
 - **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
 - **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
 - **Noise spectra not found.** The number in a noise plot's name depends on every plot made before it, so `setplot noise1` failed. The bench takes the plot before the integrated one with `setplot previous`.
