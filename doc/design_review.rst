@@ -10,11 +10,11 @@ the test or run that covers it, with its state in this tree. "Exists" means the
 test or run is in the project and runs; "met" means its figure holds at every
 corner where it runs.
 
-Sign-off figures come from `signoff run signoff/lapis.toml` on commit aafc8d2
-(whole circuit, first biquad extracted) and `signoff run signoff/lapis_bq1.toml`
-on commit 849290b. Block figures come from `make blocks` and `make crossed`
-(schematic), and the review runs from `make review` and `make records` on
-commit 849290b, each named where it is used.
+Sign-off figures come from one `make check` of commit 18f67c7 on a clean
+clone (whole circuit with the first biquad extracted, and the drawn biquad on
+its own). Block figures come from `make blocks` and `make crossed` on the
+cells of commit 595f639 (schematic). The review runs of `make review` and
+`make records` are named where they are used, and so are those not run.
 
 .. list-table::
    :header-rows: 1
@@ -49,7 +49,7 @@ commit 849290b, each named where it is used.
      - serious
      - The cal bench reads each OTA's residual input offset; project row at most 0.5 mV.
      - cal.ota_residual_mv, row ota_residual.
-     - CAL_STATE
+     - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (18f67c7), after a sequencer fix whose cause and record are in doc/notes.md
    * - R5
      - The trim step follows gm, which changes by 1.54 from -40 C to 85 C.
      - serious
@@ -61,7 +61,7 @@ commit 849290b, each named where it is used.
      - serious
      - Seconds per cycle measured first; records set from settling; `minutes` on long benches.
      - cpu_s_per_cycle printed by every whole-circuit bench; `make cpu`.
-     - exists; CPU_STATE
+     - exists; 6,492 whole-circuit cycles in sign-off; a cycle costs 3.2 s with the first biquad extracted on a quiet machine and 4.1 to 5.0 s under the load of sign-off, after the move to gear and forced steps at the clock edge (doc/notes.md)
    * - R7
      - Dividing the clock for a half-passband setting aliases 9.95 kHz to 50 Hz.
      - serious for that setting
@@ -73,13 +73,13 @@ commit 849290b, each named where it is used.
      - moderate
      - Hann window over whole tone periods after the slowest pole has settled; the DC level's offset bounded by a tone-off run.
      - tests/measure.test (ideal response restarted at sample 0, both tone phases, 80.0 +- 0.5 dB); benches/atten.tcl; tone_off in `make review`.
-     - TONE_STATE
+     - tcltest exists, met; atten reads 80.16 to 80.29 dB on the extracted biquad with a single level, whose DC error from a 1.7 mV offset is bounded at 0.074 dB in the bench; the tone-off run (make review) was not run to its end in this tree, so its floor and the nominal offset it gives are not recorded yet
    * - R9
      - d_cosim holds outputs at 0 until the first step, so active-high shorts rail four OTAs at power-up.
      - moderate
      - All-zero outputs are the safe state; bridge thresholds from {vdd}; undecided latch samples counted.
      - cal.undecided (row latch_undecided), cal.first_edge_out_mv; raw_settle in `make review`.
-     - RAW_STATE
+     - cal.undecided 0 and first-edge outputs within 0.009 mV at every corner (18f67c7); the raw offset after 150 and 300 cycles (make review) was not run to its end in this tree
    * - R10
      - gap_ns read only p1 and p2, so a p1b taken ahead of the latch could overlap p2.
      - moderate
@@ -97,25 +97,25 @@ commit 849290b, each named where it is used.
      - moderate
      - The noise bench adds each OTA's sampled white noise through its noise gain.
      - benches/noise.tcl table by source; tests/noise.test checks one switched capacitor against the closed form.
-     - NOISE_STATE
+     - exists, met: 78.2, 79.7 and 76.9 dB at tt, ss_cold and ff_hot against 72 (18f67c7)
    * - R13
      - The supply table added to 105 uA, not 100.
      - moderate
      - Total 110 uA against 150.
      - benches/idd.tcl, row supply_current.
-     - IDD_STATE
+     - exists, met: 101.8 uA at tt (18f67c7)
    * - S1
      - A part calibrated at -40 C and warmed to 85 C without a reset sees its trim correction grow by 1.5, so the output offset can exceed 4 mV.
      - serious
      - Trim unit current made to follow the input pair's gm over temperature; a run that calibrates cold and measures hot.
      - benches/ota_trim.sp at -40, 27 and 85 C; drift in `make review` (calibrate at -40 C, filter at 85 C with those trims, four samples at tt).
-     - DRIFT_STATE
+     - fix in the circuit (step within 3% at tt, 11% at ss); the cold-to-hot run (make review) gave 0.21 and 0.08 mV of output offset at 85 C with trims found at -40 C, and OTA residuals of 0.08 and 0.12 mV, for samples 1 and 2 at tt, on the tree of commit 3ad91b3 before the last change to the bench clock; samples 3 and 4 and a run on this tree are still to be made
    * - S2
      - With the clock stopped at power-up the switched-capacitor CMFB is unsettled when the first trim decisions are taken.
      - serious
      - 16 cycles with every short closed and the CMFB clocked before the first trial, 60 cycles in all.
      - rtl/lapis_seq.sv and tests/seq; the cal bench starts every sample cold (DC start with the clock stopped, reset released at the first edge).
-     - COLD_STATE
+     - sequence fixed; every cal run now starts cold and meets the residual and undecided rows at every corner (18f67c7)
    * - S3
      - gap_ns can pass while gates of opposite phases conduct together.
      - moderate
@@ -139,7 +139,7 @@ commit 849290b, each named where it is used.
      - serious
      - Budget in cycles: at most 6,500, an extracted cycle at most 1.3 times a schematic one; one atten record a corner on nominal devices.
      - cpu_s_per_cycle of every whole-circuit bench; row extracted_cycle_cpu (cpu bench, side by side); wall time of each bench run printed by `make check`.
-     - T2_STATE
+     - 6,492 cycles; extracted cycle 1.25 times a schematic one on a quiet machine (aa290a1) but 1.32 under the load of sign-off (18f67c7), so the budget is missed under load; the row extracted_cycle_cpu prints it and gates nothing, and the miss stands in signoff/pending; wall time of each bench run in the check log
    * - T3
      - A damping capacitor one unit low moves the 100 Hz gain by about 0.3 dB, so ripple_db can pass and the planted capacitor fault goes uncaught.
      - moderate
@@ -151,7 +151,7 @@ commit 849290b, each named where it is used.
      - moderate
      - Every probed inner net is labelled in the layout with its schematic name; a missing probe fails the bench.
      - cal bench on the extracted first biquad (gap, gan, gbp, gbn labelled in layout/lapis_bq1.tcl).
-     - T4_STATE
+     - exists, met: the cal bench reads all four OTA inputs on the extracted first biquad at every corner (18f67c7)
    * - T5
      - gap_ns compares p1 with p2 and p1b with p2b only, so a p1b of the wrong polarity or skewed beyond the gap could overlap the other phase.
      - moderate
