@@ -52,7 +52,7 @@ Every figure below comes from one `make check` of commit 18f67c7 on a clean clon
 
 signoff/lapis_bq1.toml ends SIGNOFF PASS in that run: DRC finds nothing in the kit's KLayout deck or Magic's full rules, LVS matches 208 devices and 36 ports, and the open-via fault is caught by LVS. The attenuation stretch row (70 dB) is met at every corner; the dynamic-range stretch row (80 dB) is not. The model, the logic's bench and flow, the datasheet and two planted faults are not built yet and stand in `signoff/pending`, with the OTA's unity-gain frequency at two crossed corners (doc/blocks.md). doc/design_review.rst lists the review findings with the test that covers each, and doc/notes.md the design failures met.
 
-Sign-off runs 6,492 whole-circuit cycles. In that run a cycle cost 4.12 s of CPU with the first biquad extracted against 3.12 s from its schematic, side by side at tt, under the load of the other sign-off runs. On a quiet machine the same bench gave 3.23 and 2.58 s (1.25 times). The two configurations took 76 minutes on 8 cores, running side by side (the whole-circuit configuration 4,533 s, with two review simulations at low priority beside it); `make check` prints the wall time of every bench run.
+That run ended SIGNOFF FAIL for the whole circuit on one row, extracted_cycle_cpu (1.32 against 1.3), which was a gate then and is now a printed row that gates nothing, listed in `signoff/pending`; every other failure in it was on the pending list. Sign-off runs 6,492 whole-circuit cycles. In that run a cycle cost 4.12 s of CPU with the first biquad extracted against 3.12 s from its schematic, side by side at tt, under the load of the other sign-off runs. On a quiet machine the same bench gave 3.23 and 2.58 s (1.25 times). The two configurations took 76 minutes on 8 cores, running side by side (the whole-circuit configuration 4,533 s, with two review simulations at low priority beside it); `make check` prints the wall time of every bench run.
 
 ## Use
 
