@@ -113,8 +113,7 @@ module lapis_seq (
   // the OTA integrates for one whole cycle: half with the trial code (trial bit set, lower bits
   // clear) and half with its complement (trial bit clear, lower bits set). The two codes lie one
   // DAC unit either side of the decided bits, so the latch compares the offset with the midpoint
-  // between the codes that remain, and the search ends within half a step of the null. A trial of
-  // the trial code alone left the offset up to one whole step on one side.
+  // between the codes that remain, and the search ends within half a step of the null.
   always_ff @(negedge clk or posedge rst)
     if (rst) late <= 1'b0;
     else     late <= (phase == TRIAL) && !half;
