@@ -79,7 +79,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - All-zero outputs are the safe state; bridge thresholds from {vdd}; undecided latch samples counted.
      - cal.undecided (row latch_undecided), cal.first_edge_out_mv; raw_settle in `make review`.
-     - cal.undecided 0 and first-edge outputs within 0.009 mV at every corner (18f67c7); the raw offset after 150 and 300 cycles (make review) was not run to its end in this tree
+     - cal.undecided 0 and first-edge outputs within 0.21 mV at every corner (18f67c7); missed for the raw offset: after 150 and 300 cycles of reset it moved by 0.02, 0.12, 0.31 and 0.22 mV on samples 1 to 4 at tt (make review, sources of 18f67c7), against 0.1 mV, because three time constants of the slowest pole leave 5% of a 5 mV offset; the cal bench reads the raw offset 130 cycles after reset with the same error and says so
    * - R10
      - gap_ns read only p1 and p2, so a p1b taken ahead of the latch could overlap p2.
      - moderate
@@ -109,7 +109,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - Trim unit current made to follow the input pair's gm over temperature; a run that calibrates cold and measures hot.
      - benches/ota_trim.sp at -40, 27 and 85 C; drift in `make review` (calibrate at -40 C, filter at 85 C with those trims, four samples at tt).
-     - fix in the circuit (step within 3% at tt, 11% at ss); the cold-to-hot run (make review) gave 0.21 and 0.08 mV of output offset at 85 C with trims found at -40 C, and OTA residuals of 0.08 and 0.12 mV, for samples 1 and 2 at tt, on the tree of commit 3ad91b3 before the last change to the bench clock; samples 3 and 4 and a run on this tree are still to be made
+     - fix in the circuit (step within 3% at tt, 11% at ss); met in the cold-to-hot run (make review, sources of 18f67c7): calibrated at -40 C and filtering at 85 C with those trims, the output offset was 0.21, 0.06, 0.41 and 0.52 mV and the largest OTA residual 0.08, 0.12, 0.08 and 0.13 mV on samples 1 to 4 at tt
    * - S2
      - With the clock stopped at power-up the switched-capacitor CMFB is unsettled when the first trim decisions are taken.
      - serious

@@ -68,3 +68,8 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 
 - **OTA unity-gain frequency under 1 MHz at two crossings.** With 12 pF a side it reads 0.93 MHz at ss, 1.62 V, 85 C and 0.88 MHz at ff, 1.98 V, 85 C with high R and C (`make crossed`), because the bias current follows the high-resistance poly and gm falls when hot. A 20% larger current out of lapis_bias (xo1 to xo4 at W 4.8) gave 1.13 and 1.06 MHz but took the least gain over +-0.3 V at ss, 1.62 V, 85 C from 69 to 62 dB, against 66 dB, so it was taken back. The miss stands in signoff/pending. The phases are 25 us long, so the OTAs still settle to 0.1% many times over.
 
+## Review runs
+
+- **Raw offset not settled after 150 cycles of reset.** `make review` (sources of 18f67c7, four samples at tt) read the raw offset after 150 and 300 cycles of reset from a cold start, and the two differed by 0.02, 0.12, 0.31 and 0.22 mV, against the 0.1 mV that the review asked for. Three time constants of the slowest pole leave about 5% of a 5 mV raw offset. The cal bench reads its raw offset 130 cycles after reset is asserted again and states that error beside the record; the raw offset is a reported figure with no limit. Not changed yet: a longer wait costs sign-off cycles, so the bound stays written down instead.
+- **Calibrated cold, read hot.** The same run calibrated at -40 C and filtered at 85 C with those trims: output offset 0.06 to 0.52 mV and largest OTA residual 0.08 to 0.13 mV over the four samples, within the 4 mV and 0.5 mV rows.
+
