@@ -56,6 +56,7 @@ proc parameters {words} {
 
 set groups [dict create]
 set order {}
+set couplings {}
 foreach line $lines {
     set model [lindex $line 5]
     if {[string match X* $line] && [string match sky130_fd_pr__*fet* $model]} {
@@ -78,14 +79,56 @@ foreach line $lines {
             dict set groups $key [dict create line [lrange $line 0 end] count 0]
         }
         dict set groups $key count [expr {[dict get $groups $key count] + 1}]
+    } elseif {[string match C* $line]} {
+        lappend couplings [lrange $line 1 3]
     } else {
         lappend order [list text $line]
+    }
+}
+
+# PARASITIC CAPACITANCE
+# A coupling below 1 fF that touches no virtual ground is moved to ground at
+# both of its ends, so every net keeps its total capacitance. Each capacitor
+# costs a load and a truncation check at every time point: the 1,800 that
+# Magic writes made a whole-circuit cycle about 18% slower than the schematic
+# one, nearly all of it in these linear elements. Every coupling of the four
+# virtual grounds stays, because charge coupled there is an error of the
+# filter.
+set grounded {gap gan gbp gbn}
+set threshold 1e-15
+set capacitance [dict create]
+proc add {first second value} {
+    global capacitance
+    set pair [lsort [list $first $second]]
+    if {![dict exists $capacitance $pair]} {
+        dict set capacitance $pair 0.0
+    }
+    dict set capacitance $pair [expr {[dict get $capacitance $pair] + $value}]
+}
+foreach coupling $couplings {
+    lassign $coupling first second text
+    set value [number $text]
+    if {$value <= 0} {
+        continue
+    }
+    if {$value >= $threshold || "vss" in [list $first $second]
+            || $first in $grounded || $second in $grounded} {
+        add $first $second $value
+    } else {
+        add $first vss $value
+        add $second vss $value
     }
 }
 
 set file [open lapis_bq1_merged.spice w]
 foreach key $order {
     if {[lindex $key 0] eq "text"} {
+        if {[string match .ends* [lindex $key 1]]} {
+            set index 0
+            dict for {pair value} $capacitance {
+                puts $file "C[incr index] [join $pair] [format %.6g [expr {$value * 1e15}]]f"
+            }
+        }
         puts $file [lindex $key 1]
         continue
     }

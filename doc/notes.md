@@ -45,7 +45,7 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
   - idd: reset released at the first edge and ten cycles averaged from cycle 62 (72 cycles).
   - cpu: twenty cycles with the first biquad extracted and twenty from its schematic, side by side (40 cycles, tt only).
   Sign-off now runs 6,492 whole-circuit cycles (cal 4,320, atten 1,395, passband 665, idd 72, cpu 40). The accuracy written beside each record comes from the response of the capacitor units (filter::simulate, 13 tone phases); the check of each shortened record against a full-length transistor run (`make records`) was not run to its end in this tree.
-- **An extracted cycle over budget under load.** With gear and the forced steps at the clock edge, a cycle costs 3.23 s with the first biquad extracted and 2.58 s from its schematic on a quiet machine (1.25 times, `signoff sim signoff/lapis.toml cpu --corner tt` on the tree of aa290a1), but 4.12 against 3.12 s (1.32 times) inside the clean-clone sign-off run of 18f67c7, with seven other simulations on the machine. The ratio moves with load, so the row extracted_cycle_cpu was made a printed row that gates nothing, and the miss stands in signoff/pending. The extraction keeps every coupling capacitor (cthresh 0); dropping the smallest is the next lever.
+- **An extracted cycle over budget under load.** With gear and the forced steps at the clock edge, a cycle costs 3.23 s with the first biquad extracted and 2.58 s from its schematic on a quiet machine (1.25 times, `signoff sim signoff/lapis.toml cpu --corner tt` on the tree of aa290a1), but 4.12 against 3.12 s (1.32 times) inside the clean-clone sign-off run of 18f67c7, with seven other simulations on the machine. A profile of eight cycles at tt (`rusage all`, tree of 8dd9576) found the cause in the parasitic capacitors, not in the transistors. The two runs took the same Newton iterations (7,920 and 7,926), but 41.6 s of analysis extracted against 35.3 s schematic, and with the 1,804 capacitors of the extraction taken out the extracted run took 34.7 s. Every capacitor is loaded at every iteration and checked for truncation error at every time point (load 31.2 against 27.1 s, truncation 2.1 against 0.9 s). Merging parallel couplings of one pair of nets only went from 1,804 to 1,686. The extraction script now moves every coupling under 1 fF that touches no virtual ground to ground at both of its ends, so each net keeps its total capacitance, and keeps every coupling of the four virtual grounds. That leaves 562 capacitors, and the same bench read 2.383 against 2.142 s (1.11 times) on a quiet machine. The row extracted_cycle_cpu gates again.
 - **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
 - **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
 - **Noise spectra not found.** The number in a noise plot's name depends on every plot made before it, so `setplot noise1` failed. The bench takes the plot before the integrated one with `setplot previous`.
