@@ -1,4 +1,5 @@
 namespace eval layout::cap_array {
+    namespace path ::layout
     # Unit cell of the generator at w = l = 4.85, relative to its bounding box centre
     variable half_w 3.355
     variable half_h 2.625
@@ -43,17 +44,6 @@ namespace eval layout::cap_array {
 
     variable frame
     variable unit
-}
-
-proc layout::cap_array::um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc layout::cap_array::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
 }
 
 proc layout::cap_array::via2 {x y} {

@@ -1,4 +1,5 @@
 namespace eval layout::switch_bank {
+    namespace path ::layout
     # Gates from the top of the column down, p half above the centre line
     # and n half drawn as its mirror image. Each row: instance, net on the
     # source/drain strip away from the centre line, net on the strip toward
@@ -65,15 +66,6 @@ namespace eval layout::switch_bank {
         rap ran rbp rbn k1lp k1ln k5lp k5ln k4lp k4ln k6lp k6ln
         p1 p1b p2 p2b cal calb osh_a osh_ab osh_b osh_bb
     }
-}
-
-proc layout::switch_bank::microns {value} {
-    return [format %.3fum $value]
-}
-
-proc layout::switch_bank::rect {layer x0 y0 x1 y1} {
-    box values [microns $x0] [microns $y0] [microns $x1] [microns $y1]
-    paint $layer
 }
 
 proc layout::switch_bank::via {type x y {size 0.4}} {
@@ -166,7 +158,7 @@ proc layout::bq1_switches {} {
             set yd [set ${side}($k)]
             set kind $type($k,$side)
             box values 0 0 0 0
-            getcell $cell($kind) $orientation child 0 0 parent [switch_bank::microns $xc] [switch_bank::microns $yd]
+            getcell $cell($kind) $orientation child 0 0 parent [layout::um $xc] [layout::um $yd]
             identify ${name}_$kind
 
             # gate to its control line
@@ -181,18 +173,18 @@ proc layout::bq1_switches {} {
                 set strap_x $vdd_x
                 set ring_end [expr {$xc - 0.9}]
             }
-            switch_bank::rect metal1 [expr {$clock_x - 0.16}] [expr {$yd - 0.13}] $contact_x [expr {$yd + 0.13}]
+            rect metal1 [expr {$clock_x - 0.16}] [expr {$yd - 0.13}] $contact_x [expr {$yd + 0.13}]
             switch_bank::via via1 $clock_x $yd 0.32
 
             # guard ring to its strap, on the side away from the partner
             set ring_y [expr {$side eq "upper" ? $yd + 0.89 : $yd - 0.89}]
-            switch_bank::rect metal1 [expr {$strap_x - 0.16}] [expr {$ring_y - 0.13}] $ring_end [expr {$ring_y + 0.13}]
+            rect metal1 [expr {$strap_x - 0.16}] [expr {$ring_y - 0.13}] $ring_end [expr {$ring_y + 0.13}]
             switch_bank::via via1 $strap_x $ring_y 0.32
 
             # source and drain strips out to their columns
             foreach column_x [list $outer_x $inner_x] offset [list [expr {$sign * 0.32}] [expr {-$sign * 0.32}]] {
                 set ys [expr {$yd + $offset}]
-                switch_bank::rect metal1 [expr {$xc + 0.2}] [expr {$ys - 0.115}] [expr {$column_x + 0.16}] [expr {$ys + 0.115}]
+                rect metal1 [expr {$xc + 0.2}] [expr {$ys - 0.115}] [expr {$column_x + 0.16}] [expr {$ys + 0.115}]
                 switch_bank::via via1 $column_x $ys 0.32
             }
         }
@@ -207,7 +199,7 @@ proc layout::bq1_switches {} {
                 lappend ys [expr {$upper($neighbour) + $offset}] [expr {$lower($neighbour) + $offset}]
             }
             set ys [lsort -real $ys]
-            switch_bank::rect metal2 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.16}]
+            rect metal2 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.16}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.16}]
         }
 
         # tracks
@@ -242,7 +234,7 @@ proc layout::bq1_switches {} {
 
     # SHARED WELLS
     for {set k 1} {$k < $count - 1} {incr k 2} {
-        switch_bank::rect nwell [expr {$xc - 1.34}] $upper([expr {$k + 1}]) [expr {$xc + 1.34}] $lower($k)
+        rect nwell [expr {$xc - 1.34}] $upper([expr {$k + 1}]) [expr {$xc + 1.34}] $lower($k)
     }
 
     # COMMON-MODE PINS ON THE CENTRE LINE
@@ -259,29 +251,29 @@ proc layout::bq1_switches {} {
     foreach net [array names taps] {
         set x [dict get $bus_x $net]
         set ys [lsort -real $taps($net)]
-        switch_bank::rect metal2 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
+        rect metal2 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.2}]
     }
 
     # CONTROL LINES
     foreach net {p1 p1b p2 p2b cal calb} {
         set x [dict get $control_x $net]
-        switch_bank::rect metal2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] $height
+        rect metal2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] $height
         switch_bank::pin $net metal2 [expr {$x - 0.2}] [expr {$height - 0.5}] [expr {$x + 0.2}] $height
     }
     foreach net {osh_a osh_ab} end [list $lower([expr {$half - 1}]) $upper([expr {$half - 1}])] {
         set x [dict get $control_x $net]
-        switch_bank::rect metal2 [expr {$x - 0.2}] [expr {$end - 0.2}] [expr {$x + 0.2}] $height
+        rect metal2 [expr {$x - 0.2}] [expr {$end - 0.2}] [expr {$x + 0.2}] $height
         switch_bank::pin $net metal2 [expr {$x - 0.2}] [expr {$height - 0.5}] [expr {$x + 0.2}] $height
     }
     foreach net {osh_b osh_bb} end [list $upper($half) $lower($half)] {
         set x [dict get $control_x $net]
-        switch_bank::rect metal2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] [expr {$end + 0.2}]
+        rect metal2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] [expr {$end + 0.2}]
         switch_bank::pin $net metal2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.5
     }
 
     # SUPPLY STRAPS
     foreach net {vss vdd} x [list $vss_x $vdd_x] {
-        switch_bank::rect metal2 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] $height
+        rect metal2 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] $height
         switch_bank::pin $net metal2 [expr {$x - 0.3}] [expr {$height - 0.5}] [expr {$x + 0.3}] $height
     }
 

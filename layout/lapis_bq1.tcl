@@ -1,4 +1,5 @@
 namespace eval layout::biquad {
+    namespace path ::layout
     variable folder [file dirname [file normalize [info script]]]
 
     # FLOORPLAN, UM
@@ -62,22 +63,12 @@ namespace eval layout::biquad {
     variable under {gan gap}
 }
 
+source [file join $layout::biquad::folder draw.tcl]
 source [file join $layout::biquad::folder lapis_ota.tcl]
 source [file join $layout::biquad::folder bq1_switches.tcl]
 source [file join $layout::biquad::folder bq1_caps.tcl]
 
-# DRAWING PRIMITIVES, UM
-
-proc layout::biquad::um {value} {
-    return [format %.3fum [expr {round($value * 200) / 200.0}]]
-}
-
-proc layout::biquad::rect {layer x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
+# VIAS
 
 proc layout::biquad::via {type x y} {
     rect $type [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
@@ -294,7 +285,7 @@ proc layout::lapis_bq1 {} {
     # Output lines run on from the array's pins to the top and bottom edges.
     foreach {net edge} [list v1p $top outp $top v1n 0.0 outn 0.0] {
         set x [dict get $columns $net]
-        biquad::rect m2 [expr {$x - 0.2}] [dict get $on_array $net] [expr {$x + 0.2}] $edge
+        rect m2 [expr {$x - 0.2}] [dict get $on_array $net] [expr {$x + 0.2}] $edge
         set inner [expr {$edge > 0 ? $edge - 0.5 : 0.5}]
         biquad::terminal $net m2 [expr {$x - 0.2}] $inner [expr {$x + 0.2}] $edge
     }
@@ -306,7 +297,7 @@ proc layout::lapis_bq1 {} {
         set y [dict get $left $net]
         biquad::across m3 $y [expr {$x - 0.2}] [expr {$switch_x + 0.7}]
         biquad::via via3 $x $y
-        biquad::rect m4 [expr {$x - 0.2}] [expr {$y + ($edge > $y ? -0.2 : 0.2)}] [expr {$x + 0.2}] $edge
+        rect m4 [expr {$x - 0.2}] [expr {$y + ($edge > $y ? -0.2 : 0.2)}] [expr {$x + 0.2}] $edge
         set inner [expr {$edge > 0 ? $edge - 0.5 : 0.5}]
         biquad::terminal $net m4 [expr {$x - 0.2}] $inner [expr {$x + 0.2}] $edge
     }
@@ -329,26 +320,26 @@ proc layout::lapis_bq1 {} {
     biquad::terminal vdd m4 -$margin [expr {$y - 0.5}] [expr {0.5 - $margin}] [expr {$y + 0.5}]
 
     set strap [expr {$switch_x + $switch_vss}]
-    biquad::rect m2 [expr {$strap - 0.3}] 0.0 [expr {$strap + 0.3}] $top
-    biquad::rect m3 $ota_width 0.0 [expr {$strap + 0.3}] 2.0
+    rect m2 [expr {$strap - 0.3}] 0.0 [expr {$strap + 0.3}] $top
+    rect m3 $ota_width 0.0 [expr {$strap + 0.3}] 2.0
     biquad::via via2 $strap 1.0
     set rail [expr {$array_x - 1.5}]
-    biquad::rect m3 $ota_width [expr {$top - 2.0}] [expr {$rail + 0.5}] $top
+    rect m3 $ota_width [expr {$top - 2.0}] [expr {$rail + 0.5}] $top
     biquad::via via2 $strap [expr {$top - 1.0}]
     set y [dict get $on_array vss]
-    biquad::rect m3 [expr {$rail - 0.5}] [expr {$y - 0.5}] [expr {$rail + 0.5}] $top
-    biquad::rect m3 [expr {$rail - 0.5}] [expr {$y - 0.5}] [expr {$array_x + 0.6}] [expr {$y + 0.5}]
+    rect m3 [expr {$rail - 0.5}] [expr {$y - 0.5}] [expr {$rail + 0.5}] $top
+    rect m3 [expr {$rail - 0.5}] [expr {$y - 0.5}] [expr {$array_x + 0.6}] [expr {$y + 0.5}]
     biquad::terminal vss m3 [expr {$ota_width + 1.0}] [expr {$top - 1.0}] [expr {$ota_width + 3.0}] $top
 
     # CONTROL LINES
     foreach {net x} $switch_top {
         set x [expr {$switch_x + $x}]
-        biquad::rect m2 [expr {$x - 0.2}] [expr {$switch_y + $switch_height - 0.5}] [expr {$x + 0.2}] $top
+        rect m2 [expr {$x - 0.2}] [expr {$switch_y + $switch_height - 0.5}] [expr {$x + 0.2}] $top
         biquad::terminal $net m2 [expr {$x - 0.2}] [expr {$top - 0.5}] [expr {$x + 0.2}] $top
     }
     foreach {net x} $switch_bottom {
         set x [expr {$switch_x + $x}]
-        biquad::rect m2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] [expr {$switch_y + 0.5}]
+        rect m2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] [expr {$switch_y + 0.5}]
         biquad::terminal $net m2 [expr {$x - 0.2}] 0.0 [expr {$x + 0.2}] 0.5
     }
 

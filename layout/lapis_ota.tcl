@@ -1,4 +1,5 @@
 namespace eval layout::ota {
+    namespace path ::layout
     variable pitch 0.6
     variable gap 0.6
     variable group_gap 3.0
@@ -6,15 +7,6 @@ namespace eval layout::ota {
 }
 
 # DRAWING PRIMITIVES
-
-proc layout::ota::snap {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc layout::ota::rect {layer x0 y0 x1 y1} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
-    paint $layer
-}
 
 proc layout::ota::via1 {x y} {
     rect metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -33,7 +25,7 @@ proc layout::ota::via3 {x y} {
 # The generators set variables in the caller's frame, so they run in a frame of their own.
 # Rotation keeps the lower left corner in place.
 proc layout::ota::device {model name x y rotated args} {
-    box [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    box values [um $x] [um $y] [um $x] [um $y]
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$args
     if {$rotated} {
         select cell $name
@@ -43,7 +35,7 @@ proc layout::ota::device {model name x y rotated args} {
 }
 
 proc layout::ota::pin {name index layer x0 y0 x1 y1} {
-    box [snap $x0]um [snap $y0]um [snap $x1]um [snap $y1]um
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
     label $name c $layer
     port make $index
 }
@@ -615,8 +607,8 @@ proc layout::lapis_ota {} {
     set ytop [expr {$y + 0.5}]
 
     # SUPPLY STRAPS
-    layout::ota::rect metal3 0 0 $xend 2.0
-    layout::ota::rect metal3 0 $ytop $xend [expr {$ytop + 2.0}]
+    rect metal3 0 0 $xend 2.0
+    rect metal3 0 $ytop $xend [expr {$ytop + 2.0}]
     layout::ota::pin vss 2 metal3 0 0 2.0 2.0
     layout::ota::pin vdd 1 metal3 0 $ytop 2.0 [expr {$ytop + 2.0}]
 
@@ -634,7 +626,7 @@ proc layout::lapis_ota {} {
     set reach [dict create]
     foreach net $left slot [lrange $slots 0 [expr {[llength $left] - 1}]] {
         set riser_x [dict get $riser $net]
-        layout::ota::rect metal2 0 [expr {$slot - 0.17}] [expr {$riser_x + 0.25}] [expr {$slot + 0.17}]
+        rect metal2 0 [expr {$slot - 0.17}] [expr {$riser_x + 0.25}] [expr {$slot + 0.17}]
         layout::ota::via2 $riser_x $slot
         dict set reach $net $slot
         layout::ota::pin $net [expr {[lsearch $ports $net] + 1}] metal2 0 [expr {$slot - 0.17}] 0.5 [expr {$slot + 0.17}]
@@ -658,7 +650,7 @@ proc layout::lapis_ota {} {
         if {$net eq "vdd"} {
             set high [expr {$ytop + 1.0}]
         }
-        layout::ota::rect metal3 [expr {$riser_x - 0.17}] $low [expr {$riser_x + 0.17}] $high
+        rect metal3 [expr {$riser_x - 0.17}] $low [expr {$riser_x + 0.17}] $high
     }
 
     # PROBED INNER NETS
@@ -669,9 +661,8 @@ proc layout::lapis_ota {} {
             error "inner net $net has no wire to label"
         }
         lassign [lindex [dict get $bars $net] 0] level bar_start bar_end
-        set x [layout::ota::snap $bar_start]
-        box ${x}um [layout::ota::snap [expr {$level - 0.17}]]um \
-            [layout::ota::snap [expr {$bar_start + 0.34}]]um [layout::ota::snap [expr {$level + 0.17}]]um
+        box values [layout::um $bar_start] [layout::um [expr {$level - 0.17}]] \
+            [layout::um [expr {$bar_start + 0.34}]] [layout::um [expr {$level + 0.17}]]
         label $net c metal2
     }
 
@@ -684,7 +675,7 @@ proc layout::lapis_ota {} {
             }
         }
         lassign $best level bar_start bar_end
-        layout::ota::rect metal2 $bar_end [expr {$level - 0.17}] $xend [expr {$level + 0.17}]
+        rect metal2 $bar_end [expr {$level - 0.17}] $xend [expr {$level + 0.17}]
         layout::ota::pin $net [expr {[lsearch $ports $net] + 1}] metal2 [expr {$xend - 0.5}] [expr {$level - 0.17}] $xend [expr {$level + 0.17}]
     }
 
