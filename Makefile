@@ -103,10 +103,10 @@ review: cosim layout
 
 # FULL-LENGTH RECORDS
 # Each shortened sign-off record once more at tt with longer settling, the
-# calibration on mismatch sample 1 as in sign-off.
+# calibration on mismatch samples 1 and 2 as in sign-off (signoff takes no single sample).
 records: cosim layout
 	signoff sim benches/blocks.toml atten_full passband_full --corner tt -j 2 --out $(BUILD)/records/nominal
-	signoff sim benches/blocks.toml cal_full --corner tt --samples 1 -j 1 --out $(BUILD)/records/cal_full
+	signoff sim benches/blocks.toml cal_full --corner tt --samples 2 -j 2 --out $(BUILD)/records/cal_full
 
 # CROSSED CORNERS
 # The block benches at the seven crossings of benches/crossed.toml, outside CI, two runs of
