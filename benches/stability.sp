@@ -331,6 +331,34 @@ alter ek2b gain=0
 alter ek2bn gain=0
 alter ek2bc gain=0
 tran 0.1n 0.6u 0 0.2n
+
+* The step starts from the transient's own operating point, which ngspice may reach
+* only through its transient fallback. Its figures stand only if every OTA sits
+* within 20 mV of vcmi and vcmo there, as in the loop-gain runs.
+let sein = abs(v(xq1.gap)[0]-v(vcmi)[0])
+let seout = abs(v(a1p)[0]-v(vcmo)[0])
+foreach n xq1.gan xq1.gbp xq1.gbn xq2.gap xq2.gan xq2.gbp xq2.gbn
+  let e = abs(v({$n})[0]-v(vcmi)[0])
+  if e gt sein
+    let sein = e
+  end
+end
+foreach n a1n mdp mdn a2p a2n fop fon
+  let e = abs(v({$n})[0]-v(vcmo)[0])
+  if e gt seout
+    let seout = e
+  end
+end
+let seinmv = 1e3*sein
+let seoutmv = 1e3*seout
+echo "op_step_input_mv = $&seinmv"
+echo "op_step_output_mv = $&seoutmv"
+set stepok = 1
+if (sein gt 0.02) or (seout gt 0.02)
+  set stepok = 0
+end
+echo "step_op_ok = $stepok"
+
 let vo = v(a1p)-v(a1n)
 meas tran vzero find vo at=0.09u
 meas tran vfin find vo at=0.59u
@@ -351,7 +379,7 @@ else
 end
 let over = 100*(vpk-vfin)/dv
 echo "step_overshoot_pct = $&over"
-if (t50 gt 0.1u) and (t90 gt 0.1u)
+if (t50 gt 0.1u) and (t90 gt 0.1u) and ($stepok eq 1)
   let ratio = (t90-0.1u)/(t50-0.1u)
   let fstep = 1e-6*ln(5)/(2*pi*(t90-t50))
   echo "step_ratio_90_50 = $&ratio"
