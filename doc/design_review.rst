@@ -10,7 +10,7 @@ the test or run that covers it, with its state in this tree. "Exists" means the
 test or run is in the project and runs; "met" means its figure holds at every
 corner where it runs.
 
-Sign-off figures come from one `make check` of commit 18f67c7 on a clean
+Sign-off figures come from one `make check` of commit 8bb23f3 on a clean
 clone (whole circuit with the first biquad extracted, and the drawn biquad on
 its own). Block figures come from `make blocks` and `make crossed` on the
 cells of commit 595f639 (schematic). The review runs of `make review` and
@@ -37,19 +37,19 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - lvt transmission gates with Ron C under 2 us; complementary drive on the output shorts.
      - benches/tg_ron.sp (Ron from 0.3 to 1.3 V); row bq1_linearity (nine DC levels, lapis_bq1 extracted, ss_cold); cal bench at ss_cold starting from railed outputs.
-     - exists, met (Ron at most 27.6 kOhm; INL 0.0097% against 0.05%)
+     - exists, met (Ron at most 27.6 kOhm; INL 0.0105% against 0.05%, 8bb23f3)
    * - R3
      - OTA inputs and CMFB sense nodes see only capacitors, so .op places them by leakage.
      - serious
      - Bench-only 1 GOhm resistors to the proper levels; operating point printed and checked.
      - benches/stability.sp and benches/noise.tcl refuse to report unless inputs are within 20 mV of vcmi and outputs within 20 mV of vcmo.
-     - exists, met; refuses to report otherwise
+     - exists, met; refuses to report otherwise, and the step cross-check of the stability bench withholds its figures when its own operating point is more than 20 mV off (it was at ff_hot, 85 C; doc/notes.md)
    * - R4
      - ota2 and ota4 reach the output with almost no gain, so an untrimmed filter can pass the 4 mV row.
      - serious
      - The cal bench reads each OTA's residual input offset; project row at most 0.5 mV.
      - cal.ota_residual_mv, row ota_residual.
-     - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (18f67c7), after a sequencer fix whose cause and record are in doc/notes.md
+     - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (8bb23f3), after a sequencer fix whose cause and record are in doc/notes.md
    * - R5
      - The trim step follows gm, which changes by 1.54 from -40 C to 85 C.
      - serious
@@ -61,7 +61,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - Seconds per cycle measured first; records set from settling; `minutes` on long benches.
      - cpu_s_per_cycle printed by every whole-circuit bench; `make cpu`.
-     - exists; 6,492 whole-circuit cycles in sign-off; a cycle costs 3.2 s with the first biquad extracted on a quiet machine and 4.1 to 5.0 s under the load of sign-off, after the move to gear and forced steps at the clock edge (doc/notes.md)
+     - exists; 6,492 whole-circuit cycles in sign-off; a cycle costs 2.4 s with the first biquad extracted on a quiet machine (d124c3b) and 3.7 to 5.0 s under the load of sign-off (8bb23f3), after the move to gear and forced steps at the clock edge (doc/notes.md)
    * - R7
      - Dividing the clock for a half-passband setting aliases 9.95 kHz to 50 Hz.
      - serious for that setting
@@ -79,7 +79,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - All-zero outputs are the safe state; bridge thresholds from {vdd}; undecided latch samples counted.
      - cal.undecided (row latch_undecided), cal.first_edge_out_mv; raw_settle in `make review`.
-     - cal.undecided 0 and first-edge outputs within 0.21 mV at every corner (18f67c7); missed for the raw offset: after 150 and 300 cycles of reset it moved by 0.02, 0.12, 0.31 and 0.22 mV on samples 1 to 4 at tt (make review, sources of 18f67c7), against 0.1 mV, because three time constants of the slowest pole leave 5% of a 5 mV offset; the cal bench reads the raw offset 130 cycles after reset with the same error and says so
+     - cal.undecided 0 and first-edge outputs within 0.15 mV at every corner (8bb23f3); missed for the raw offset: after 150 and 300 cycles of reset it moved by 0.02, 0.12, 0.31 and 0.22 mV on samples 1 to 4 at tt (make review, sources of 18f67c7), against 0.1 mV, because three time constants of the slowest pole leave 5% of a 5 mV offset; the cal bench reads the raw offset 130 cycles after reset with the same error and says so
    * - R10
      - gap_ns read only p1 and p2, so a p1b taken ahead of the latch could overlap p2.
      - moderate
@@ -97,13 +97,13 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - The noise bench adds each OTA's sampled white noise through its noise gain.
      - benches/noise.tcl table by source; tests/noise.test checks one switched capacitor against the closed form.
-     - exists, met: 78.2, 79.7 and 76.9 dB at tt, ss_cold and ff_hot against 72 (18f67c7)
+     - exists, met: 78.2, 79.7 and 76.9 dB at tt, ss_cold and ff_hot against 72 (8bb23f3)
    * - R13
      - The supply table added to 105 uA, not 100.
      - moderate
      - Total 110 uA against 150.
      - benches/idd.tcl, row supply_current.
-     - exists, met: 101.8 uA at tt (18f67c7)
+     - exists, met: 101.8 uA at tt (8bb23f3)
    * - S1
      - A part calibrated at -40 C and warmed to 85 C without a reset sees its trim correction grow by 1.5, so the output offset can exceed 4 mV.
      - serious
@@ -115,7 +115,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - 16 cycles with every short closed and the CMFB clocked before the first trial, 60 cycles in all.
      - rtl/lapis_seq.sv and tests/seq; the cal bench starts every sample cold (DC start with the clock stopped, reset released at the first edge).
-     - sequence fixed; every cal run now starts cold and meets the residual and undecided rows at every corner (18f67c7)
+     - sequence fixed; every cal run now starts cold and meets the residual and undecided rows at every corner (8bb23f3)
    * - S3
      - gap_ns can pass while gates of opposite phases conduct together.
      - moderate
@@ -139,7 +139,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - Budget in cycles: at most 6,500, an extracted cycle at most 1.3 times a schematic one; one atten record a corner on nominal devices.
      - cpu_s_per_cycle of every whole-circuit bench; row extracted_cycle_cpu (cpu bench, side by side); wall time of each bench run printed by `make check`.
-     - 6,492 cycles; extracted cycle 1.25 times a schematic one on a quiet machine (aa290a1) but 1.32 under the load of sign-off (18f67c7), so the budget is missed under load; the row extracted_cycle_cpu prints it and gates nothing, and the miss stands in signoff/pending; wall time of each bench run in the check log
+     - met: 6,492 cycles; an extracted cycle cost 1.16 times a schematic one under the load of sign-off (8bb23f3) and 1.11 times on a quiet machine (d124c3b), once the extraction moved couplings under 1 fF that touch no virtual ground to ground (1.32 under load before, 18f67c7); the row extracted_cycle_cpu gates; wall time of each bench run in the check log
    * - T3
      - A damping capacitor one unit low moves the 100 Hz gain by about 0.3 dB, so ripple_db can pass and the planted capacitor fault goes uncaught.
      - moderate
@@ -151,7 +151,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - Every probed inner net is labelled in the layout with its schematic name; a missing probe fails the bench.
      - cal bench on the extracted first biquad (gap, gan, gbp, gbn labelled in layout/lapis_bq1.tcl).
-     - exists, met: the cal bench reads all four OTA inputs on the extracted first biquad at every corner (18f67c7)
+     - exists, met: the cal bench reads all four OTA inputs on the extracted first biquad at every corner (8bb23f3)
    * - T5
      - gap_ns compares p1 with p2 and p1b with p2b only, so a p1b of the wrong polarity or skewed beyond the gap could overlap the other phase.
      - moderate

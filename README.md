@@ -27,15 +27,15 @@ The first biquad is drawn in Magic from the kit's device generators (layout/, `m
 
 ## Results
 
-Every figure below comes from one `make check` of commit 18f67c7 on a clean clone (`.ci/run`, 8 cores), read from its run folders. The whole circuit is simulated with the first biquad extracted from its layout (marked "extracted") and every other block from its schematic with estimated wire loads; rows that do not touch the first biquad's netlist are marked "schematic". Mismatch rows give the worst of four fixed-seed samples. The dynamic range is an estimate from .noise and sampled kT/C, labelled so by its bench.
+Every figure below comes from one `make check` of commit 8bb23f3 on a clean clone (`.ci/run`, 8 cores), read from its run folders. The whole circuit is simulated with the first biquad extracted from its layout (marked "extracted") and every other block from its schematic with estimated wire loads; rows that do not touch the first biquad's netlist are marked "schematic". Mismatch rows give the worst of four fixed-seed samples. The dynamic range is an estimate from .noise and sampled kT/C, labelled so by its bench.
 
 | Row | Limit | tt | ss_cold | ff_hot | Netlist | Bench |
 |---|---|---|---|---|---|---|
-| Attenuation at 1 kHz (atten_1k) | at least 60 dB | 80.22 dB | 80.16 dB | 80.29 dB | extracted | atten |
-| DC gain (dc_gain) | -0.3 to 0.3 dB | 0.018 dB | 0.010 dB | 0.022 dB | extracted | atten |
+| Attenuation at 1 kHz (atten_1k) | at least 60 dB | 80.22 dB | 80.15 dB | 80.28 dB | extracted | atten |
+| DC gain (dc_gain) | -0.3 to 0.3 dB | 0.019 dB | -0.020 dB | 0.022 dB | extracted | atten |
 | Gain at 100 Hz (passband_100) | -0.3 to 0.3 dB | -0.113 dB | | | extracted | passband |
-| Output offset after calibration (offset) | at most 4 mV | 0.50 mV | 0.35 mV | 0.25 mV | extracted | cal |
-| Output offset before trim (offset_before) | reported | 4.96 mV | 5.03 mV | 5.00 mV | extracted | cal |
+| Output offset after calibration (offset) | at most 4 mV | 0.48 mV | 0.34 mV | 0.24 mV | extracted | cal |
+| Output offset before trim (offset_before) | reported | 4.95 mV | 5.04 mV | 5.00 mV | extracted | cal |
 | Cycles from reset release to cal_done (cal_cycles) | at most 64 | 60 | 60 | 60 | extracted | cal |
 | Largest OTA residual after a cold-start calibration (ota_residual) | at most 0.5 mV | 0.14 mV | 0.13 mV | 0.14 mV | extracted | cal |
 | Undecided latch samples (latch_undecided) | 0 | 0 | 0 | 0 | extracted | cal |
@@ -43,16 +43,16 @@ Every figure below comes from one `make check` of commit 18f67c7 on a clean clon
 | Supply current (supply_current) | at most 150 uA | 101.8 uA | | | extracted | idd |
 | Phase gap (phase_gap) | at least 5 ns | 24.7 ns | 38.6 ns | 17.2 ns | schematic | clocks |
 | Gap between gates of opposite phases (switch_phase_gap) | at least 5 ns | 24.0 ns | 38.0 ns | 16.5 ns | schematic | clocks |
-| OTA phase margin, -40/27/85 C (ota_phase_margin) | at least 60 deg | 88.8 deg | 90.3 deg | 87.5 deg | schematic | stability |
-| CMFB phase margin, -40/27/85 C (cmfb_phase_margin) | at least 45 deg | 84.6 deg | 83.7 deg | 85.5 deg | schematic | stability |
-| Bias settling, -40/27/85 C (bias_startup) | at most 100 us | 1.7 us | 2.3 us | 1.2 us | schematic | startup |
-| Reference current, -40/27/85 C (bias_alive) | at least 0.1 uA | 0.51 uA | 0.46 uA | 0.59 uA | schematic | startup |
-| Extracted cycle over schematic cycle (extracted_cycle_cpu, printed, gates nothing) | at most 1.3 | 1.32, missed (stretch) | | | both | cpu |
-| Static linearity of lapis_bq1 alone (bq1_linearity) | at most 0.05% | | 0.0097% | | extracted | linearity |
+| OTA phase margin, least of -40/27/85 C (ota_phase_margin) | at least 60 deg | 88.8 deg | 90.3 deg | 87.5 deg | schematic | stability |
+| CMFB phase margin, least of -40/27/85 C (cmfb_phase_margin) | at least 45 deg | 84.6 deg | 83.7 deg | 85.5 deg | schematic | stability |
+| Bias settling, longest of -40/27/85 C (bias_startup) | at most 100 us | 1.7 us | 2.3 us | 1.2 us | schematic | startup |
+| Reference current, least of -40/27/85 C (bias_alive) | at least 0.1 uA | 0.51 uA | 0.46 uA | 0.59 uA | schematic | startup |
+| Extracted cycle over schematic cycle (extracted_cycle_cpu) | at most 1.3 | 1.16 | | | both | cpu |
+| Static linearity of lapis_bq1 alone (bq1_linearity) | at most 0.05% | | 0.0105% | | extracted | linearity |
 
-signoff/lapis_bq1.toml ends SIGNOFF PASS in that run: DRC finds nothing in the kit's KLayout deck or Magic's full rules, LVS matches 208 devices and 36 ports, and the open-via fault is caught by LVS. The attenuation stretch row (70 dB) is met at every corner; the dynamic-range stretch row (80 dB) is not. The model, the logic's bench and flow, the datasheet and two planted faults are not built yet and stand in `signoff/pending`, with the OTA's unity-gain frequency at two crossed corners (doc/blocks.md). doc/design_review.rst lists the review findings with the test that covers each, and doc/notes.md the design failures met.
+signoff/lapis_bq1.toml ends SIGNOFF PASS in that run: DRC finds nothing in the kit's KLayout deck or Magic's full rules, LVS matches 208 devices and 36 ports, and the open-via fault is caught by LVS. signoff/lapis.toml ends SIGNOFF OPEN, with every failure on the list in `signoff/pending`. The attenuation stretch row (70 dB) is met at every corner; the dynamic-range stretch row (80 dB) is not. The model, the logic's bench and flow, the datasheet and two planted faults are not built yet and stand in `signoff/pending`, with the OTA's unity-gain frequency at two crossed corners (doc/blocks.md). doc/design_review.rst lists the review findings with the test that covers each, and doc/notes.md the design failures met.
 
-That run ended SIGNOFF FAIL for the whole circuit on one row, extracted_cycle_cpu (1.32 against 1.3), which was a gate then and is now a printed row that gates nothing, listed in `signoff/pending`; every other failure in it was on the pending list. Sign-off runs 6,492 whole-circuit cycles. In that run a cycle cost 4.12 s of CPU with the first biquad extracted against 3.12 s from its schematic, side by side at tt, under the load of the other sign-off runs. On a quiet machine the same bench gave 3.23 and 2.58 s (1.25 times). The two configurations took 76 minutes on 8 cores, running side by side (the whole-circuit configuration 4,533 s, with two review simulations at low priority beside it); `make check` prints the wall time of every bench run.
+Sign-off runs 6,492 whole-circuit cycles. In that run a cycle cost 3.74 s of CPU with the first biquad extracted against 3.21 s from its schematic, side by side at tt under the load of the other sign-off runs; on a quiet machine the same bench gave 2.38 and 2.14 s. The extraction moves every coupling under 1 fF that touches no virtual ground to ground at both ends, which took the ratio from 1.32 to 1.16 (doc/notes.md). The two configurations took 76 minutes on 8 cores, running side by side (the whole-circuit configuration 4,544 s); `make check` prints the wall time of every bench run.
 
 ## Use
 
