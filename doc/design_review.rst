@@ -73,7 +73,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - Hann window over whole tone periods after the slowest pole has settled; the DC level's offset bounded by a tone-off run.
      - tests/measure.test (ideal response restarted at sample 0, both tone phases, 80.0 +- 0.5 dB); benches/atten.tcl; tone_off in `make review`.
-     - tcltest exists, met; atten reads 80.16 to 80.29 dB on the extracted biquad with a single level, whose DC error from a 1.7 mV offset is bounded at 0.074 dB in the bench; the tone-off run (make review) was not run to its end in this tree, so its floor and the nominal offset it gives are not recorded yet
+     - tcltest exists, met; atten reads 80.15 to 80.28 dB on the extracted biquad with a single level (8bb23f3); met in the tone-off run (make review, sources of 8bb23f3, tt): the 1 kHz bin with the tone off lies 114.05 dB under DC, 33.8 dB under the reported attenuation against the 20 dB asked, and the nominal output offset of 0.785 mV moves the single level's DC gain and the attenuation by 0.034 dB, within the 0.074 dB written in the bench
    * - R9
      - d_cosim holds outputs at 0 until the first step, so active-high shorts rail four OTAs at power-up.
      - moderate
@@ -139,7 +139,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - Budget in cycles: at most 6,500, an extracted cycle at most 1.3 times a schematic one; one atten record a corner on nominal devices.
      - cpu_s_per_cycle of every whole-circuit bench; row extracted_cycle_cpu (cpu bench, side by side); wall time of each bench run printed by `make check`.
-     - met: 6,492 cycles; an extracted cycle cost 1.16 times a schematic one under the load of sign-off (8bb23f3) and 1.11 times on a quiet machine (d124c3b), once the extraction moved couplings under 1 fF that touch no virtual ground to ground (1.32 under load before, 18f67c7); the row extracted_cycle_cpu gates; wall time of each bench run in the check log
+     - met: 6,492 cycles; an extracted cycle cost 1.16 times a schematic one under the load of sign-off (8bb23f3) and 1.11 times on a quiet machine (d124c3b), once the extraction moved couplings under 1 fF that touch no virtual ground to ground (1.32 under load before, 18f67c7), and 1.19 in the clean-clone run of bcf814b; the row extracted_cycle_cpu gates; wall time of each bench run in the check log
    * - T3
      - A damping capacitor one unit low moves the 100 Hz gain by about 0.3 dB, so ripple_db can pass and the planted capacitor fault goes uncaught.
      - moderate

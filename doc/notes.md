@@ -75,5 +75,6 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 ## Review runs
 
 - **Raw offset not settled after 150 cycles of reset.** `make review` (sources of 18f67c7, four samples at tt) read the raw offset after 150 and 300 cycles of reset from a cold start, and the two differed by 0.02, 0.12, 0.31 and 0.22 mV, against the 0.1 mV that the review asked for. Three time constants of the slowest pole leave about 5% of a 5 mV raw offset. The cal bench reads its raw offset 130 cycles after reset is asserted again and states that error beside the record; the raw offset is a reported figure with no limit. Not changed yet: a longer wait costs sign-off cycles, so the bound stays written down instead.
+- **Tone-off floor.** `make review` (sources of 8bb23f3, tt, nominal devices) ran the atten record with the tone off at +0.1 V and -0.1 V a side. The 1 kHz bin lies 114.05 dB under DC, 33.8 dB under the 80.22 dB that atten reports at tt, against the 20 dB asked. The mean of the two levels gives a nominal output offset of 0.785 mV, which moves the single level's DC gain, and the attenuation with it, by 0.034 dB. Its first run timed out after 60 minutes under the load of sign-off (3.7 s a cycle for two records of 465 cycles), so the review benches now allow 180.
 - **Calibrated cold, read hot.** The same run calibrated at -40 C and filtered at 85 C with those trims: output offset 0.06 to 0.52 mV and largest OTA residual 0.08 to 0.13 mV over the four samples, within the 4 mV and 0.5 mV rows.
 
