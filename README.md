@@ -52,7 +52,7 @@ Every figure below comes from one `make check` of commit 8bb23f3 on a clean clon
 
 signoff/lapis_bq1.toml ends SIGNOFF PASS in that run: DRC finds nothing in the kit's KLayout deck or Magic's full rules, LVS matches 208 devices and 36 ports, and the open-via fault is caught by LVS. signoff/lapis.toml ends SIGNOFF OPEN, with every failure on the list in `signoff/pending`. The attenuation stretch row (70 dB) is met at every corner; the dynamic-range stretch row (80 dB) is not. The model, the logic's bench and flow, the datasheet and two planted faults are not built yet and stand in `signoff/pending`, with the OTA's unity-gain frequency at two crossed corners (doc/blocks.md). doc/design_review.rst lists the review findings with the test that covers each, and doc/notes.md the design failures met.
 
-Sign-off runs 6,492 whole-circuit cycles. In that run a cycle cost 3.74 s of CPU with the first biquad extracted against 3.21 s from its schematic, side by side at tt under the load of the other sign-off runs; on a quiet machine the same bench gave 2.38 and 2.14 s. The extraction moves every coupling under 1 fF that touches no virtual ground to ground at both ends, which took the ratio from 1.32 to 1.16 (doc/notes.md). The two configurations took 76 minutes on 8 cores, running side by side (the whole-circuit configuration 4,544 s); `make check` prints the wall time of every bench run. A second `.ci/run` on a clean clone of bcf814b, which adds the operating-point check of the stability bench's step cross-check, exited 0 in 69 minutes with the same verdicts and the same row figures but the CPU ratio, 1.19.
+Sign-off runs 6,492 whole-circuit cycles. In that run a cycle cost 3.74 s of CPU with the first biquad extracted against 3.21 s from its schematic, side by side at tt under the load of the other sign-off runs; on a quiet machine the same bench gave 2.38 and 2.14 s. The extraction moves every coupling under 1 fF that touches no virtual ground to ground at both ends, which took the ratio from 1.32 to 1.16 (doc/notes.md). The two configurations took 76 minutes on 8 cores, running side by side (the whole-circuit configuration 4,544 s); `make check` prints the wall time of every bench run. A second `.ci/run` on a clean clone of bcf814b, which adds the operating-point check of the stability bench's step cross-check, exited 0 in 69 minutes with the same verdicts and the same row figures except the CPU ratio (1.19) and bq1_linearity (0.0104%).
 
 ## Use
 
