@@ -94,7 +94,7 @@ foreach line $lines {
 # one, nearly all of it in these linear elements. Every coupling of the four
 # virtual grounds stays, because charge coupled there is an error of the
 # filter.
-set grounded {gap gan gbp gbn}
+set virtual_grounds {gap gan gbp gbn}
 set threshold 1e-15
 set capacitance [dict create]
 proc add {first second value} {
@@ -112,7 +112,7 @@ foreach coupling $couplings {
         continue
     }
     if {$value >= $threshold || "vss" in [list $first $second]
-            || $first in $grounded || $second in $grounded} {
+            || $first in $virtual_grounds || $second in $virtual_grounds} {
         add $first $second $value
     } else {
         add $first vss $value
@@ -124,8 +124,11 @@ set file [open lapis_bq1_merged.spice w]
 foreach key $order {
     if {[lindex $key 0] eq "text"} {
         if {[string match .ends* [lindex $key 1]]} {
+            # Magic writes its couplings in an order that changes from run to
+            # run; sorted, the netlist is the same for the same layout.
             set index 0
-            dict for {pair value} $capacitance {
+            foreach pair [lsort [dict keys $capacitance]] {
+                set value [dict get $capacitance $pair]
                 puts $file "C[incr index] [join $pair] [format %.6g [expr {$value * 1e15}]]f"
             }
         }
