@@ -48,7 +48,7 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
   - atten, window opening 500 samples after cal_done instead of 280: 80.08 dB against 80.22 dB, within the 0.21 dB written beside the record; DC gain 0.023 against 0.019 dB.
   - passband, window opening 300 samples after cal_done instead of 200: -0.103 dB against -0.113 dB, 0.010 dB apart, as written beside the record.
   - cal, 232 cycles before each read instead of 130, mismatch samples 1 and 2: raw offset 1.781 and 2.897 mV against 1.739 and 2.814 mV (2.4% and 2.9% low, within the 7.4% written beside the record), trimmed offset 0.105 and 0.192 mV against 0.099 and 0.164 mV, and the same OTA residuals (0.051 and 0.141 mV). The first `make records` never ran the calibration, because signoff refuses a single mismatch sample (`--samples 1`); the target now runs samples 1 and 2.
-- **An extracted cycle over budget under load.** With gear and the forced steps at the clock edge, a cycle costs 3.23 s with the first biquad extracted and 2.58 s from its schematic on a quiet machine (1.25 times, `signoff sim signoff/lapis.toml cpu --corner tt` on the tree of aa290a1), but 4.12 against 3.12 s (1.32 times) inside the clean-clone sign-off run of 18f67c7, with seven other simulations on the machine. A profile of eight cycles at tt (`rusage all`, tree of 8dd9576) found the cause in the parasitic capacitors, not in the transistors. The two runs took the same Newton iterations (7,920 and 7,926), but 41.6 s of analysis extracted against 35.3 s schematic, and with the 1,804 capacitors of the extraction taken out the extracted run took 34.7 s. Every capacitor is loaded at every iteration and checked for truncation error at every time point (load 31.2 against 27.1 s, truncation 2.1 against 0.9 s). Merging parallel couplings of one pair of nets only went from 1,804 to 1,686. The extraction script now moves every coupling under 1 fF that touches no virtual ground to ground at both of its ends, so each net keeps its total capacitance, and keeps every coupling of the four virtual grounds. That leaves 562 capacitors, and the same bench read 2.383 against 2.142 s (1.11 times) on a quiet machine. The row extracted_cycle_cpu gates again.
+- **An extracted cycle over budget under load.** With gear and the forced steps at the clock edge, a cycle costs 3.23 s with the first biquad extracted and 2.58 s from its schematic on a quiet machine (1.25 times, `signoff sim signoff/lapis.toml cpu --corner tt` on the tree of aa290a1), but 4.12 against 3.12 s (1.32 times) inside the clean-clone sign-off run of 18f67c7, with seven other simulations on the machine. A profile of eight cycles at tt (`rusage all`, tree of 8dd9576) found the cause in the parasitic capacitors, not in the transistors. The two runs took the same Newton iterations (7,920 and 7,926), but 41.6 s of analysis extracted against 35.3 s schematic, and with the 1,804 capacitors of the extraction taken out the extracted run took 34.7 s. Every capacitor is loaded at every iteration and checked for truncation error at every time point (load 31.2 against 27.1 s, truncation 2.1 against 0.9 s). Merging parallel couplings of one pair of nets only went from 1,804 to 1,686. The extraction script now moves every coupling under 1 fF that touches no virtual ground to ground at both of its ends, so each net keeps its total capacitance, and keeps every coupling of the four virtual grounds. That leaves 562 capacitors, and the same bench read 2.383 against 2.142 s (1.11 times) on a quiet machine (tree of d124c3b). The row extracted_cycle_cpu gates again.
 - **Step cross-check from a wrong operating point.** The stability bench's step cross-check runs a transient whose operating point ngspice found at ff_hot, 85 C only through its transient fallback, after gmin and source stepping failed (clean-clone run of 8bb23f3). There the OTA inputs sat at 0.59 V against vcmi at 1.37 V and the outputs at 1.39 V against vcmo at 1.00 V, so the printed step figures of that corner rested on a wrong state, while the loop-gain runs, which give the rows, started from operating points that the deck had checked within 20 mV. Nodesets near vcmi and vcmo on the OTA inputs and outputs were tried in one hand run of that corner's deck and did not help: ngspice fell back to the transient operating point all the same, and earlier in the deck, so they were not kept. The step now prints the largest input and output error of its own operating point (op_step_input_mv, op_step_output_mv) and withholds its figures with step_op_ok = 0 beyond 20 mV: at ff_hot, 85 C it reads 789 and 396 mV and withholds them, and at the other five temperatures of tt and ff_hot that were run it reads at most 1.4 and 7.9 mV (`signoff sim signoff/lapis.toml stability`, tree of bcf814b).
 - **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
 - **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
@@ -66,6 +66,7 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **Extracted netlist eight times the schematic's devices.** Magic extracts every finger and every capacitor unit as a device of its own: 1,700 devices against 208 instances in the schematic, which would have cost far more than the 1.3 times a schematic cycle that sign-off allows. `make layout` writes a netlist of its own (216 devices), which signoff accepts because it matches the schematic and holds 11,449 fF of the 12,050 fF in Magic's own extraction.
 - **Mismatch of one finger.** The first merged netlist came from `ext2spice merge aggressive`, which gives parallel fingers as m. The kit draws one mismatch sample for an m group at the size of one finger, so the extracted OTAs of the first biquad read raw offsets up to 9.8 mV at tt (ota2 of sample 3, 0.32 mV for the same sample on the schematic), and the merge had also folded the DAC reference's W 1 device into its W 0.42 devices as a fractional m of 5.38, which moves it to another width bin. The project's extraction script now merges only fingers of one width in parallel, into one device of their total width with nf, as the schematic writes them, and leaves devices of other widths apart.
 - **Probes of the OTA's inner nets.** The stability bench reaches ts, fa, fb, cmc and vbn inside each OTA and cancels the gm of devices it finds by name. An unlabelled net is named after its coordinates, so those five nets are now labelled in the OTA layout, but device names do not survive extraction. The stability bench therefore reads the first biquad's OTAs in a copy of its schematic, renamed lapis_bq1_schematic by `make layout`. Its margins do not see the extracted wiring, which adds about 62 fF to each virtual ground (72 fF in all against the 10 fF the schematic estimated).
+- **A netlist that changed from build to build.** Magic writes its coupling capacitors in an order that differs between runs of `make layout` on the same layout, so the merged netlist differed in order though not in content, and the two clean-clone runs of 8bb23f3 and bcf814b read bq1_linearity as 0.0105% and 0.0104% (extracted), a difference that this order most likely explains. The extraction script now writes the capacitors sorted by their nets, and two builds give the same file.
 - **Estimated wire loads gone from lapis_bq1.** LVS refuses ideal capacitors in a drawn cell, and the extracted netlist carries the real ones, so the estimates were taken out of cells/lapis_bq1.spice. The second biquad and the top keep theirs.
 
 ## Crossed corners
