@@ -34,7 +34,7 @@ foreach {sign name} $runs {
     set deck [bench::top_deck atten_$name \
         "sin([expr {0.9 + $dc}] $half $tone)" "sin([expr {0.9 - $dc}] -$half $tone)" \
         $release $stop "v(outp) v(outn) v(cal_done)"]
-    lassign [bench::ngspice $deck] log cpu wall
+    lassign [bench::ngspice $deck] log analysis wall text cpu
     set rows [measure::read_table [file join [bench::env DIR] atten_$name.txt] 6]
     set times [measure::column $rows 0]
     set diff [lmap p [measure::column $rows 1] n [measure::column $rows 3] {expr {$p - $n}}]

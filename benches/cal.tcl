@@ -25,7 +25,7 @@ foreach {ota node} $otas {
 }
 lappend saves v(xdut.cmpp) v(xdut.cmpn)
 set deck [bench::top_deck cal "0.9" "0.9" [list $release $trimmed_end] $stop $saves]
-lassign [bench::ngspice $deck] log cpu wall
+lassign [bench::ngspice $deck] log analysis wall text cpu
 set rows [measure::read_table [file join [bench::env DIR] cal.txt] [expr {2 * [llength $saves]}]]
 set times [measure::column $rows 0]
 proc wave {index} {

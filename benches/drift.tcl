@@ -30,7 +30,7 @@ proc header_at {celsius name} {
 set bench::header [header_at -40 header_cold.spice]
 set saves [concat {v(cal_done)} [lmap bit $trims {string cat "v(xdut.t" $bit ")"}]]
 set deck [bench::top_deck drift_cold "0.9" "0.9" 0 66 $saves]
-lassign [bench::ngspice $deck] log cpu_cold wall
+lassign [bench::ngspice $deck] log analysis wall text cpu_cold
 set rows [measure::read_table [file join [bench::env DIR] drift_cold.txt] [expr {2 * [llength $saves]}]]
 set times [measure::column $rows 0]
 set end [bench::edge_time 66]
@@ -71,7 +71,7 @@ foreach {ota node} $otas {
     lappend saves "v(xdut.${node}p)" "v(xdut.${node}n)"
 }
 set deck [bench::top_deck drift_hot "0.9" "0.9" 0 $settled $saves]
-lassign [bench::ngspice $deck] log cpu_hot wall
+lassign [bench::ngspice $deck] log analysis wall text cpu_hot
 set rows [measure::read_table [file join [bench::env DIR] drift_hot.txt] [expr {2 * [llength $saves]}]]
 set times [measure::column $rows 0]
 proc difference {a b} {

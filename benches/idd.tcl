@@ -11,7 +11,7 @@ set cycles 10
 set stop [expr {$first + $cycles}]
 
 set deck [bench::top_deck idd "0.9" "0.9" $release $stop "i(vsupply) v(cal_done)"]
-lassign [bench::ngspice $deck] log cpu wall
+lassign [bench::ngspice $deck] log analysis wall text cpu
 set rows [measure::read_table [file join [bench::env DIR] idd.txt] 4]
 set times [measure::column $rows 0]
 set start [expr {[bench::edge_time $first] - 1e-6}]

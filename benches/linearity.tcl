@@ -78,16 +78,14 @@ save v(outp) v(outn)
 .end"
 close $channel
 
-lassign [bench::ngspice $deck] log cpu wall text
+lassign [bench::ngspice $deck] log analysis wall text cpu
 set times {}
 foreach {line seconds} [regexp -all -inline -line {Total analysis time \(seconds\) =\s*(\S+)} $text] {
     lappend times $seconds
 }
 if {[llength $times] != [llength $levels]} {
-    error "[llength $times] CPU times for [llength $levels] runs in $log"
+    error "[llength $times] analysis times for [llength $levels] runs in $log"
 }
-# ngspice prints the analysis time summed over the runs so far.
-set cpu [lindex $times end]
 set outputs {}
 foreach level $levels {
     if {![regexp -line "^level [string map {. \\.} $level] out (\\S+)$" $text -> value]} {

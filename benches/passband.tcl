@@ -19,7 +19,7 @@ set stop [expr {$window_start + $window_cycles + 1}]
 set fs [expr {1.0 / $bench::period}]
 set deck [bench::top_deck passband "sin([expr {0.9 + $level / 2.0}] [expr {$amplitude / 2.0}] $tone)" \
     "sin([expr {0.9 - $level / 2.0}] -[expr {$amplitude / 2.0}] $tone)" $release $stop "v(outp) v(outn) v(cal_done)"]
-lassign [bench::ngspice $deck] log cpu wall
+lassign [bench::ngspice $deck] log analysis wall text cpu
 set rows [measure::read_table [file join [bench::env DIR] passband.txt] 6]
 set times [measure::column $rows 0]
 set diff [lmap p [measure::column $rows 1] n [measure::column $rows 3] {expr {$p - $n}}]

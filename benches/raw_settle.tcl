@@ -8,7 +8,7 @@ source [file join [file dirname [file normalize [info script]]] .. scripts bench
 set stop 300
 set average 20
 set deck [bench::top_deck raw_settle "0.9" "0.9" [expr {$stop + 10}] $stop "v(outp) v(outn)"]
-lassign [bench::ngspice $deck] log cpu wall
+lassign [bench::ngspice $deck] log analysis wall text cpu
 set rows [measure::read_table [file join [bench::env DIR] raw_settle.txt] 4]
 set times [measure::column $rows 0]
 set out [lmap p [measure::column $rows 1] n [measure::column $rows 3] {expr {$p - $n}}]

@@ -184,22 +184,79 @@ proc bench::solver_options {} {
 
 # Run ngspice on a deck in the run folder. Any error, abort or missing output
 # fails the bench, since a figure from a broken run is no figure. Returns the
-# log's path, the CPU seconds, the wall seconds and the log's text.
+# log's path, ngspice's own analysis time, the wall seconds, the log's text and
+# the CPU seconds (user and system) of the ngspice process. ngspice's analysis
+# time is a clock time in this build: two runs that share one core each report
+# about twice their CPU seconds.
 proc bench::ngspice {deck} {
-    set log [file rootname $deck].log
+    return [lindex [ngspice_side_by_side [list $deck]] 0]
+}
+
+# Run ngspice on several decks at once, one process a deck, and check each log
+# as above. Returns one list as bench::ngspice gives for each deck, in order;
+# the wall seconds run from the common start to the moment each run was found
+# finished. Runs started together see the same load on the machine, which is
+# what a ratio of their CPU seconds needs; pinned, they also share one core,
+# whose speed then cancels from the ratio. bash's times gives the CPU seconds
+# of each ngspice process, the shell's only child.
+proc bench::ngspice_side_by_side {decks {pinned 0}} {
     set started [clock milliseconds]
-    set status [catch {exec ngspice -b $deck >& $log} message]
-    set channel [open $log r]
+    set command ngspice
+    if {$pinned} {
+        set command "taskset -c [first_cpu] ngspice"
+    }
+    set script "$command -b \"\$1\" > \"\$2\" 2>&1; status=\$?; times > \"\$3\"; exit \$status"
+    set pipes {}
+    foreach deck $decks {
+        set root [file rootname $deck]
+        lappend pipes [open [list | bash -c $script bench $deck $root.log $root.times] w]
+    }
+    set ends {}
+    foreach pipe $pipes {
+        set status [catch {close $pipe} message]
+        lappend ends [list $status $message [expr {([clock milliseconds] - $started) / 1000.0}]]
+    }
+    set runs {}
+    foreach deck $decks end $ends {
+        lassign $end status message wall
+        set root [file rootname $deck]
+        set log $root.log
+        set channel [open $log r]
+        set text [read $channel]
+        close $channel
+        foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\y} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: } {(?m)^Unable to open}} {
+            if {[regexp -- $pattern $text line]} {
+                error "ngspice failed on $deck: [string range [lindex [regexp -inline -- "$pattern.*" $text] 0] 0 200]"
+            }
+        }
+        if {$status} {
+            error "ngspice exited with an error on $deck: $message"
+        }
+        set analysis [lindex [regexp -all -inline {Total analysis time \(seconds\) =\s*(\S+)} $text] end]
+        lappend runs [list $log $analysis $wall $text [child_cpu $root.times]]
+    }
+    return $runs
+}
+
+# The CPU seconds of a shell's children from the output of bash's times: its
+# second line holds their user and system times as 1m2.345s 0m0.678s.
+proc bench::child_cpu {path} {
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    if {[llength $lines] != 2 || ![regexp {^(\d+)m([\d.]+)s\s+(\d+)m([\d.]+)s$} [lindex $lines 1] -> um us sm ss]} {
+        error "unreadable CPU times in $path"
+    }
+    return [expr {60 * $um + $us + 60 * $sm + $ss}]
+}
+
+# The first processor this process may run on, from the kernel's own list.
+proc bench::first_cpu {} {
+    set channel [open /proc/self/status r]
     set text [read $channel]
     close $channel
-    foreach pattern {{(?n)^\s*(Error|ERROR|Fatal)\y} {simulation\(s\) aborted} {Timestep too small} {doAnalyses: } {(?m)^Unable to open}} {
-        if {[regexp -- $pattern $text line]} {
-            error "ngspice failed on $deck: [string range [lindex [regexp -inline -- "$pattern.*" $text] 0] 0 200]"
-        }
+    if {![regexp {(?n)^Cpus_allowed_list:\s*(\d+)} $text -> cpu]} {
+        error "no Cpus_allowed_list in /proc/self/status"
     }
-    if {$status} {
-        error "ngspice exited with an error on $deck: $message"
-    }
-    set cpu [lindex [regexp -all -inline {Total analysis time \(seconds\) =\s*(\S+)} $text] end]
-    return [list $log $cpu [expr {([clock milliseconds] - $started) / 1000.0}] $text]
+    return $cpu
 }

@@ -43,12 +43,13 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
   - atten: one record a corner on nominal devices (3 x 465), a single DC level of 0.2 V with a 0.4 V tone, window of six tone periods opening 280 samples after cal_done.
   - passband: window opening 200 samples after cal_done instead of 300 (665 cycles).
   - idd: reset released at the first edge and ten cycles averaged from cycle 62 (72 cycles).
-  - cpu: twenty cycles with the first biquad extracted and twenty from its schematic, side by side (40 cycles, tt only).
+  - cpu: twenty cycles with the first biquad extracted and twenty from its schematic, side by side (40 cycles, tt only); since 1d1d58c both on one core.
   Sign-off now runs 6,492 whole-circuit cycles (cal 4,320, atten 1,395, passband 665, idd 72, cpu 40). The accuracy written beside each record comes from the response of the capacitor units (filter::simulate, 13 tone phases). Each shortened record was then run once at full length at tt (`make records` on the tree of 8bb23f3) and compared with its sign-off figure on the same netlist, taken from the clean-clone run of 8bb23f3 for atten and passband and from `signoff sim signoff/lapis.toml cal --corner tt --samples 2` for cal:
   - atten, window opening 500 samples after cal_done instead of 280: 80.08 dB against 80.22 dB, within the 0.21 dB written beside the record; DC gain 0.023 against 0.019 dB.
   - passband, window opening 300 samples after cal_done instead of 200: -0.103 dB against -0.113 dB, 0.010 dB apart, as written beside the record.
   - cal, 232 cycles before each read instead of 130, mismatch samples 1 and 2: raw offset 1.781 and 2.897 mV against 1.739 and 2.814 mV (2.4% and 2.9% low, within the 7.4% written beside the record), trimmed offset 0.105 and 0.192 mV against 0.099 and 0.164 mV, and the same OTA residuals (0.051 and 0.141 mV). The first `make records` never ran the calibration, because signoff refuses a single mismatch sample (`--samples 1`); the target now runs samples 1 and 2.
 - **An extracted cycle over budget under load.** With gear and the forced steps at the clock edge, a cycle costs 3.23 s with the first biquad extracted and 2.58 s from its schematic on a quiet machine (1.25 times, `signoff sim signoff/lapis.toml cpu --corner tt` on the tree of aa290a1), but 4.12 against 3.12 s (1.32 times) inside the clean-clone sign-off run of 18f67c7, with seven other simulations on the machine. A profile of eight cycles at tt (`rusage all`, tree of 8dd9576) found the cause in the parasitic capacitors, not in the transistors. The two runs took the same Newton iterations (7,920 and 7,926), but 41.6 s of analysis extracted against 35.3 s schematic, and with the 1,804 capacitors of the extraction taken out the extracted run took 34.7 s. Every capacitor is loaded at every iteration and checked for truncation error at every time point (load 31.2 against 27.1 s, truncation 2.1 against 0.9 s). Merging parallel couplings of one pair of nets only went from 1,804 to 1,686. The extraction script now moves every coupling under 1 fF that touches no virtual ground to ground at both of its ends, so each net keeps its total capacitance, and keeps every coupling of the four virtual grounds. That leaves 562 capacitors, and the same bench read 2.383 against 2.142 s (1.11 times) on a quiet machine (tree of d124c3b). The row extracted_cycle_cpu gates again.
+- **The CPU row failed in a clean-clone run.** The clean-clone CI run of 1d1d58c read extracted_cycle_cpu as 1.333 against 1.3, where the runs of 8bb23f3 and bcf814b had read 1.16 and 1.19. The cpu bench ran its extracted cycles first and its schematic cycles after them, each on whatever core the kernel gave it, so the two halves saw different load; and it read ngspice's "Total analysis time", which in this build is a clock time (two runs pinned to one core each reported about twice their process CPU seconds). Runs of the two halves started together on separate cores still spread from 1.014 to 1.218 at tt (four runs, quiet and beside six other whole-circuit runs). The bench now starts both runs together on one core (taskset) and reads the CPU seconds of each ngspice process from bash's times: 1.095 on a quiet machine and 1.102 and 1.085 beside seven other whole-circuit runs (`signoff sim signoff/lapis.toml cpu --corner tt`, working tree of this change). Sharing one core costs both runs about 15% more CPU a cycle (4.70 and 4.30 s against 4.10 and 3.68 s apart), which the ratio does not see. The other whole-circuit benches now print the CPU seconds of their ngspice process too.
 - **Step cross-check from a wrong operating point.** The stability bench's step cross-check runs a transient whose operating point ngspice found at ff_hot, 85 C only through its transient fallback, after gmin and source stepping failed (clean-clone run of 8bb23f3). There the OTA inputs sat at 0.59 V against vcmi at 1.37 V and the outputs at 1.39 V against vcmo at 1.00 V, so the printed step figures of that corner rested on a wrong state, while the loop-gain runs, which give the rows, started from operating points that the deck had checked within 20 mV. Nodesets near vcmi and vcmo on the OTA inputs and outputs were tried in one hand run of that corner's deck and did not help: ngspice fell back to the transient operating point all the same, and earlier in the deck, so they were not kept. The step now prints the largest input and output error of its own operating point (op_step_input_mv, op_step_output_mv) and withholds its figures with step_op_ok = 0 beyond 20 mV: at ff_hot, 85 C it reads 789 and 396 mV and withholds them, and at the other five temperatures of tt and ff_hot that were run it reads at most 1.4 and 7.9 mV (`signoff sim signoff/lapis.toml stability`, tree of bcf814b).
 - **Errors passed as success.** The bench runner wrote ngspice's standard error to the console rather than the log, and its error pattern used `\b`, which is a backspace in Tcl regular expressions. Both hid "Error:" lines. The log now takes both streams and the pattern uses `\y`.
 - **Tables written to the project root.** `wrdata` writes relative to the simulator's working folder, which is the project root under signoff. Every table path is now absolute, inside the run folder.
