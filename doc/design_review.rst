@@ -139,7 +139,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - Budget in cycles: at most 6,500, an extracted cycle at most 1.3 times a schematic one; one atten record a corner on nominal devices.
      - cpu_s_per_cycle (CPU seconds of the ngspice process) of every whole-circuit bench; row extracted_cycle_cpu (cpu bench, both runs started together on one core); wall time of each bench run printed by `make check`.
-     - met: 6,492 cycles; an extracted cycle cost 1.16 times a schematic one under the load of sign-off (8bb23f3) and 1.11 times on a quiet machine (d124c3b), once the extraction moved couplings under 1 fF that touch no virtual ground to ground (1.32 under load before, 18f67c7), and 1.19 in the clean-clone run of bcf814b; the clean-clone run of 1d1d58c read 1.333, because the bench ran its two halves one after the other and read a clock time; with both on one core and process CPU seconds, 1.085 to 1.102 at tt, quiet and under load (doc/notes.md); the row extracted_cycle_cpu gates; wall time of each bench run in the check log
+     - met: 6,492 cycles; an extracted cycle cost 1.16 times a schematic one under the load of sign-off (8bb23f3) and 1.11 times on a quiet machine (d124c3b), once the extraction moved couplings under 1 fF that touch no virtual ground to ground (1.32 under load before, 18f67c7), and 1.19 in the clean-clone run of bcf814b; the clean-clone run of 1d1d58c read 1.333, because the bench ran its two halves one after the other and read a clock time; with both on one core and process CPU seconds, 1.085 to 1.102 at tt, quiet and under load (doc/notes.md), and 1.111 in the clean-clone run of 815ecbc; the row extracted_cycle_cpu gates; wall time of each bench run in the check log
    * - T3
      - A damping capacitor one unit low moves the 100 Hz gain by about 0.3 dB, so ripple_db can pass and the planted capacitor fault goes uncaught.
      - moderate

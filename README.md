@@ -47,14 +47,14 @@ Every figure below comes from one `make check` of commit 8bb23f3 on a clean clon
 | CMFB phase margin, least of -40/27/85 C (cmfb_phase_margin) | at least 45 deg | 84.6 deg | 83.7 deg | 85.5 deg | schematic | stability |
 | Bias settling, longest of -40/27/85 C (bias_startup) | at most 100 us | 1.7 us | 2.3 us | 1.2 us | schematic | startup |
 | Reference current, least of -40/27/85 C (bias_alive) | at least 0.1 uA | 0.51 uA | 0.46 uA | 0.59 uA | schematic | startup |
-| Extracted cycle over schematic cycle (extracted_cycle_cpu) | at most 1.3 | 1.16 (see below) | | | both | cpu |
+| Extracted cycle over schematic cycle (extracted_cycle_cpu) | at most 1.3 | 1.111 (run of 815ecbc, see below) | | | both | cpu |
 | Static linearity of lapis_bq1 alone (bq1_linearity) | at most 0.05% | | 0.0105% | | extracted | linearity |
 
 signoff/lapis_bq1.toml ends SIGNOFF PASS in that run: DRC finds nothing in the kit's KLayout deck or Magic's full rules, LVS matches 208 devices and 36 ports, and the open-via fault is caught by LVS. signoff/lapis.toml ends SIGNOFF OPEN, with every failure on the list in `signoff/pending`. The attenuation stretch row (70 dB) is met at every corner; the dynamic-range stretch row (80 dB) is not. The model, the logic's bench and flow, the datasheet and two planted faults are not built yet and stand in `signoff/pending`, with the OTA's unity-gain frequency at two crossed corners (doc/blocks.md). doc/design_review.rst lists the review findings with the test that covers each, and doc/notes.md the design failures met.
 
 Sign-off runs 6,492 whole-circuit cycles. The two configurations took 76 minutes on 8 cores in that run, side by side (the whole-circuit configuration 4,544 s); `make check` prints the wall time of every bench run. A second `.ci/run` on a clean clone of bcf814b, which adds the operating-point check of the stability bench's step cross-check, exited 0 in 69 minutes with the same verdicts and the same row figures except the CPU ratio (1.19) and bq1_linearity (0.0104%).
 
-The CPU row failed in a third clean-clone run, of 1d1d58c: 1.333 against 1.3. The cpu bench then ran its extracted cycles and its schematic cycles one after the other, each on whatever core the kernel gave it, and read ngspice's analysis time, which in this build is a clock time; a change of load between the two halves moved the ratio from 1.11 to 1.33. The bench now starts both runs together on one core and reads the CPU seconds of each ngspice process (doc/notes.md). At tt it gave 1.095 on a quiet machine and 1.102 and 1.085 beside seven other whole-circuit ngspice runs (bench runs of the working tree of this change, not CI), against 1.014 to 1.218 for the two runs started together on separate cores. Every whole-circuit bench now prints the CPU seconds of its ngspice process a cycle, where it printed ngspice's analysis time.
+The CPU row failed in a third clean-clone run, of 1d1d58c: 1.333 against 1.3. The cpu bench then ran its extracted cycles and its schematic cycles one after the other, each on whatever core the kernel gave it, and read ngspice's analysis time, which in this build is a clock time; a change of load between the two halves moved the ratio from 1.11 to 1.33. The bench now starts both runs together on one core and reads the CPU seconds of each ngspice process (doc/notes.md). At tt it gave 1.095 on a quiet machine and 1.102 and 1.085 beside seven other whole-circuit ngspice runs (bench runs of the working tree of this change, not CI), against 1.014 to 1.218 for the two runs started together on separate cores. Every whole-circuit bench now prints the CPU seconds of its ngspice process a cycle, where it printed ngspice's analysis time. A clean-clone `.ci/run` of 815ecbc, which carries this change, exited 0 in 86 minutes (the whole-circuit configuration 4,818 s) with the same verdicts and every other row figure of the table equal to the run of 8bb23f3; its cpu bench read 4.609 s a cycle extracted against 4.147 s schematic, 1.111 times, under the load of the other sign-off runs.
 
 ## Use
 
