@@ -142,7 +142,7 @@ alter vunit acmag = 0
 .endc
 .end"
 close $channel
-lassign [bench::ngspice $deck] log cpu wall text
+lassign [bench::ngspice $deck] log analysis wall text
 
 # OPERATING POINT
 # No figure is reported unless every OTA input sits within 20 mV of vcmi and
