@@ -6,9 +6,9 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim layout layout-picture lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
+.PHONY: all cosim model layout layout-picture lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
 
-all: cosim layout test-seq
+all: cosim model layout test-seq
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 WHOLE   := atten passband idd
@@ -26,6 +26,18 @@ $(COSIM_DIR)/lapis_seq.so: $(SEQ_COSIM) $(SEQ_RTL)
 		< /dev/null > vlnggen.log 2>&1 || { tail -n 30 vlnggen.log; exit 1; }
 	@test -f $(COSIM_DIR)/lapis_seq_cosim.so || { tail -n 30 $(COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(COSIM_DIR)/lapis_seq_cosim.so $@
+
+# MODEL
+# The sampled charge model of both biquads, built by Verilator from source.
+MODEL_DIR := $(BUILD)/model
+model: $(MODEL_DIR)/lapis_model
+
+$(MODEL_DIR)/lapis_model: model/lapis_model.sv
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	verilator --binary --timing -Wall -Wno-DECLFILENAME --Mdir $(MODEL_DIR)/obj -o lapis_model $< \
+		> $(MODEL_DIR)/build.log 2>&1 || { tail -n 30 $(MODEL_DIR)/build.log; exit 1; }
+	cp $(MODEL_DIR)/obj/lapis_model $@
 
 # FIRST BIQUAD LAYOUT
 # Magic draws lapis_bq1 from the kit's generators into build/layout, then writes
@@ -144,7 +156,7 @@ sweep: cosim layout
 # The configurations run side by side, each into its own log, printed in turn.
 # The wall time of each bench run is read from its folder: from the command
 # file written at its start to the last file it wrote.
-check: cosim layout test-seq test
+check: cosim model layout test-seq test
 	@status=0; pids=""; for config in $(CONFIGS); do \
 		signoff run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \

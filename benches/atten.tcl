@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
+source [file join $bench::root scripts model.tcl]
 
 # RECORD
 # One record on nominal devices: a differential DC level with a 1 kHz tone of
@@ -48,6 +49,10 @@ foreach {sign name} $runs {
     lassign [measure::tone $samples $fs $tone] out_amplitude
     set mean [measure::mean $samples]
     lappend results [list $mean $out_amplitude]
+    if {$name eq "plus"} {
+        set record_times $times
+        set record_done [measure::column $rows 5]
+    }
     puts "run $name: mean [format %.6f $mean] V, 1 kHz [format %.3e $out_amplitude] V, CPU $cpu s for $stop cycles"
 }
 
@@ -66,3 +71,42 @@ if {!$tone_off} {
     bench::figure offset_mv [expr {1000.0 * ([lindex $results 0 0] + [lindex $results 1 0]) / 2.0}] %.3f
 }
 bench::figure cpu_s_per_cycle [expr {$cpu / $stop}] %.3f
+
+# MODEL REPLAY
+# The model takes the record's input at the end of each phase 2, from the sources'
+# own expressions, and starts from cleared integrators in the cycle where the
+# record's cal_done is first high, when the shorts open. Its output then passes
+# through the same window and the same estimates as the circuit's.
+if {!$tone_off} {
+    set work [bench::env DIR]
+    set deck [file join $work ota_table.sp]
+    set table [file join $work ota_table.txt]
+    model::ota_deck $deck [bench::env HEADER] [bench::env NETLIST] [bench::vdd] $table
+    lassign [bench::ngspice $deck] log analysis wall text
+    lassign [model::ota_results $table $text] levels gains raw step
+    set units1 [model::units [model::subcircuit [bench::env NETLIST] lapis_bq1]]
+    set units2 [model::units [model::subcircuit [file join $bench::root cells lapis_bq2.spice] lapis_bq2]]
+    set parameters [file join $work model_parameters.txt]
+    model::write_parameters $parameters $units1 $units2 [lrepeat 4 [lindex [model::trimmed_offset $raw $step] 0]] $levels $gains
+
+    set done_levels [measure::sample $record_times $record_done [bench::sample_times 0 [expr {$stop - 1}]]]
+    set first [lsearch -exact [lmap v $done_levels {expr {$v > 0.5 * [bench::vdd] ? 1 : 0}}] 1]
+    if {$first < 0 || $first >= $window_start} {
+        error "cal_done never rose ahead of the window in the record"
+    }
+    set pi [expr {acos(-1.0)}]
+    set input {}
+    for {set n $first} {$n < $stop} {incr n} {
+        set t [expr {[bench::edge_time $n] - 1e-6}]
+        lappend input [expr {$level + $amplitude * sin(2.0 * $pi * $tone * $t)}]
+    }
+    lassign [model::run $parameters [list $input] $work] outputs
+    set replay [lrange [lindex $outputs 0] [expr {$window_start - $first}] end]
+    set replay [lrange $replay end-[expr {$window_cycles - 1}] end]
+    lassign [measure::tone $replay $fs $tone] model_amplitude
+    set model_gain [expr {[measure::mean $replay] / $level}]
+    set model_atten [expr {[measure::db [expr {abs($model_gain)}]] - [measure::db [expr {$model_amplitude / $amplitude}]]}]
+    set circuit_atten [expr {[measure::db [expr {abs($dc_gain)}]] - [measure::db [expr {$out_amplitude / $amplitude}]]}]
+    bench::figure model_atten_1k_db $model_atten %.2f
+    bench::figure model_delta_db [expr {abs($circuit_atten - $model_atten)}] %.2f
+}
