@@ -85,7 +85,7 @@ $(BUILD)/seq/lapis_seq_tb.vvp: $(SEQ_RTL) $(SEQ_TB)
 	iverilog -g2012 -Wall -Wno-timescale -o $@ $(SEQ_TB) $(SEQ_RTL)
 
 # MEASUREMENT AND COEFFICIENT TESTS
-test:
+test: model
 	tclsh tests/all.tcl
 
 coeffs:
