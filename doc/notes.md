@@ -80,3 +80,11 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **Tone-off floor.** `make review` (sources of 8bb23f3, tt, nominal devices) ran the atten record with the tone off at +0.1 V and -0.1 V a side. The 1 kHz bin lies 114.05 dB under DC, 33.8 dB under the 80.22 dB that atten reports at tt, against the 20 dB asked. The mean of the two levels gives a nominal output offset of 0.785 mV, which moves the single level's DC gain, and the attenuation with it, by 0.034 dB. Its first run timed out after 60 minutes under the load of sign-off (3.7 s a cycle for two records of 465 cycles), so the review benches now allow 180.
 - **Calibrated cold, read hot.** The same run calibrated at -40 C and filtered at 85 C with those trims: output offset 0.06 to 0.52 mV and largest OTA residual 0.08 to 0.13 mV over the four samples, within the 4 mV and 0.5 mV rows.
 
+
+## Model
+
+- **OTA deck with no operating point.** The model bench's first OTA deck fed one lapis_ota from lapis_bias and left the three other bias outputs open. Their mirrors had no path, the matrix was singular at xdut.vbn, and every homotopy of ngspice failed. The unused outputs are now held at mid-supply, as in the block bench. Run by hand, a deck also needs signoff's .spiceinit (SPICE_USERINIT_DIR), whose ngbehavior=hsa the kit's models need.
+- **Sample count of zero.** Verilator 5.046 ran the model's `forever` loop with a `break` and a delay inside it correctly, but the count of samples that the loop kept read zero at the end. The loop is now a `while` on the file's end, and the count is right (tests/model.test runs the model and checks its report).
+- **10 kHz has no tone.** A tone at half the sample rate falls on the same two phases in every period, so its sampled amplitude depends on its phase alone. The attenuation grid stops at 9,980 Hz.
+- **A layout-only unit slip is not an extraction.** The first planted capacitor fault changed the capacitor array's row plan alone. signoff then refused the extracted netlist as not an extraction of lapis_bq1, because its capacitor areas no longer matched the schematic, and the row was not measured, which is no catch. Units drawn as dummies in the middle of a row also cut the top plate's strap, so the plates landed on coordinate-named nets. The fault now changes the schematic and the layout alike, with units moved between two capacitors that share a top plate (K1 and K5).
+- **Which slip.** On the ideal response of the units (scripts/filter.tcl), K6 one unit low gives 0.21 dB of ripple and K6 at five units 0.94 dB; K6 units given to K4 stay under 0.3 dB; K3 and K2 slips move the stop band by a few dB at most. Four of K5's ten units given to K1 gives 0.77 dB against the 0.3 dB limit, and keeps the array's wiring, so that slip is planted.
