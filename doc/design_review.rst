@@ -49,7 +49,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - The cal bench reads each OTA's residual input offset; project row at most 0.5 mV.
      - cal.ota_residual_mv, row ota_residual.
-     - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (8bb23f3), after a sequencer fix whose cause and record are in doc/notes.md
+     - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (8bb23f3), after a sequencer fix whose cause and record are in doc/notes.md; the planted latch-sense fault (tests/faults/latch_sense.patch) is aimed at the sequencer bench, which printed 9,786 failed checks with it on a patched copy; the cal bench was not run with it
    * - R5
      - The trim step follows gm, which changes by 1.54 from -40 C to 85 C.
      - serious
@@ -85,7 +85,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - gap_ns is the smaller of the p1/p2 and p1b/p2b gaps.
      - benches/clocks.sp, row phase_gap.
-     - exists, met (least 15.3 ns, at ff, 1.98 V, -40 C)
+     - exists, met (least 15.3 ns, at ff, 1.98 V, -40 C); with the planted fault that drives p1b from the clock input (tests/faults/clock_p1b.patch) the clocks bench read gap_ns = -3.6 ns at ff_hot on a patched copy
    * - R11
      - The first biquad needs about 900 units of 50 fF, not 300.
      - moderate
@@ -127,13 +127,13 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - Offsets, residuals and the model difference are magnitudes, taken before any worst pick.
      - benches/cal.tcl prints magnitudes; tests/measure.test picks -6 mV over +1 mV in both orders.
-     - fixed for offsets and residuals; model difference waits for the model
+     - fixed: benches/atten.tcl prints model_delta_db as the magnitude of the difference
    * - T1
      - The plan asked the sequencer bench for all-zero outputs while reset is held, which would stop the filter and read a raw offset near zero. The sequencer already runs the filter at mid-scale trims under reset; the fault was in the plan's text.
      - serious (text)
      - While reset is held the filter runs at mid-scale trims; all-zero outputs hold only before the first clock edge.
      - tests/seq (reset-held levels checked in every case); the cal bench reads offset_raw_mv with reset asserted again after calibration.
-     - cal bench exists and reads it; the model-based sequencer bench is not built (pending)
+     - exists, met: tests/seq/lapis_seq_tb.sv (bench seq) checks the reset-held levels while reset is held, at once after reset is asserted in every cycle and both halves of the sequence, and from the first clock edge when reset is high from time zero; 239,903 checks, none failed; the gate-level reset test (bench seq_reset) checks the same levels on the synthesised netlist from 131 random and unknown register states
    * - T2
      - With every lever the plan still came to about 7,500 whole-circuit cycles, before the extracted biquad, the model, LVS, the flow and the faults.
      - serious
@@ -145,7 +145,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - The slip is chosen from its computed effect to cross a locked limit clearly, with the expected figure beside the fault entry.
      - The fault entry, run by signoff.
-     - not built; it comes with the model (pending)
+     - exists: four of K5's units given to K1 in the schematic and the layout alike (tests/faults/bq1_k1_k5_units.patch); 0.77 dB of ripple on the ideal response of the units against 0.3 dB, and the model bench read 0.7696 dB at tt on a patched copy; the choice of slip is in doc/notes.md
    * - T4
      - The cal bench probes the OTA inputs inside lapis_bq1, which the extracted netlist names after coordinates unless they are labelled.
      - moderate
@@ -157,4 +157,4 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - Covered by the project row switch_phase_gap, which measures from the later turn-off of one phase's two gates to the earlier turn-on of the other's, each edge searched on its own.
      - clocks bench; the planted clock fault.
-     - row exists and is met; the planted clock fault is not built (pending), so the wrong-polarity case is not simulated yet
+     - row exists and is met; with the planted clock fault the clocks bench read tg_gap_ns = -4.2 ns at ff_hot on a patched copy; a p1b of the wrong polarity on its own was not simulated
