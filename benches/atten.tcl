@@ -79,15 +79,7 @@ bench::figure cpu_s_per_cycle [expr {$cpu / $stop}] %.3f
 # through the same window and the same estimates as the circuit's.
 if {!$tone_off} {
     set work [bench::env DIR]
-    set deck [file join $work ota_table.sp]
-    set table [file join $work ota_table.txt]
-    model::ota_deck $deck [bench::env HEADER] [bench::env NETLIST] [bench::vdd] $table
-    lassign [bench::ngspice $deck] log analysis wall text
-    lassign [model::ota_results $table $text] levels gains raw step
-    set units1 [model::units [model::subcircuit [bench::env NETLIST] lapis_bq1]]
-    set units2 [model::units [model::subcircuit [file join $bench::root cells lapis_bq2.spice] lapis_bq2]]
-    set parameters [file join $work model_parameters.txt]
-    model::write_parameters $parameters $units1 $units2 [lrepeat 4 [lindex [model::trimmed_offset $raw $step] 0]] $levels $gains
+    set parameters [dict get [model::prepare $work] parameters]
 
     set done_levels [measure::sample $record_times $record_done [bench::sample_times 0 [expr {$stop - 1}]]]
     set first [lsearch -exact [lmap v $done_levels {expr {$v > 0.5 * [bench::vdd] ? 1 : 0}}] 1]

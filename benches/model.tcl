@@ -4,24 +4,12 @@ source [file join $bench::root scripts model.tcl]
 set fs [expr {1.0 / $bench::period}]
 set work [bench::env DIR]
 
-# OTA AT THIS CORNER
-set deck [file join $work ota_table.sp]
-set table [file join $work ota_table.txt]
-model::ota_deck $deck [bench::env HEADER] [bench::env NETLIST] [bench::vdd] $table
-lassign [bench::ngspice $deck] log analysis wall text
-lassign [model::ota_results $table $text] levels gains raw step
-lassign [model::trimmed_offset $raw $step] offset code
+# CIRCUIT AT THIS CORNER
+set circuit [model::prepare $work]
+dict with circuit {}
 puts "OTA: raw offset [format %.4f [expr {1e3 * $raw}]] mV, step [format %.4f [expr {1e3 * $step}]] mV, code $code"
-
-# UNITS
-# The first biquad's from the netlist under test, drawn or schematic; the second's from its cell.
-set units1 [model::units [model::subcircuit [bench::env NETLIST] lapis_bq1]]
-set units2 [model::units [model::subcircuit [file join $bench::root cells lapis_bq2.spice] lapis_bq2]]
 puts "units of lapis_bq1: $units1"
 puts "units of lapis_bq2: $units2"
-
-set parameters [file join $work model_parameters.txt]
-model::write_parameters $parameters $units1 $units2 [lrepeat 4 $offset] $levels $gains
 
 # RECORDS
 # Every record starts from cleared integrators. 1,000 samples settle the slowest

@@ -510,3 +510,25 @@ proc model::ota_results {table log_text} {
     }
     list $levels $gains $raw_offset_v $trim_step_v
 }
+
+# BENCH SET-UP
+
+# The model's parameter file for a bench at its corner: the OTA's gain table,
+# trimmed offset and swing from the OTA deck, run here through bench::ngspice
+# (the bench must have sourced scripts/bench.tcl), the first biquad's units from
+# the netlist under test, drawn or schematic, and the second's from its cell.
+proc model::prepare {work} {
+    variable root
+    set deck [file join $work ota_table.sp]
+    set table [file join $work ota_table.txt]
+    ota_deck $deck [bench::env HEADER] [bench::env NETLIST] [bench::vdd] $table
+    lassign [bench::ngspice $deck] log analysis wall text
+    lassign [ota_results $table $text] levels gains raw step
+    lassign [trimmed_offset $raw $step] offset code
+    set units1 [units [subcircuit [bench::env NETLIST] lapis_bq1]]
+    set units2 [units [subcircuit [file join $root cells lapis_bq2.spice] lapis_bq2]]
+    set parameters [file join $work model_parameters.txt]
+    write_parameters $parameters $units1 $units2 [lrepeat 4 $offset] $levels $gains
+    dict create parameters $parameters levels $levels gains $gains raw $raw step $step \
+        code $code units1 $units1 units2 $units2
+}
