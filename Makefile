@@ -172,4 +172,4 @@ check: cosim model layout test-seq test
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:
-	rm -rf $(COSIM_DIR) $(LAYOUT_DIR) $(BUILD)/seq $(BUILD)/sim $(BUILD)/blocks
+	rm -rf $(COSIM_DIR) $(MODEL_DIR) $(LAYOUT_DIR) $(BUILD)/seq $(BUILD)/sim $(BUILD)/blocks
