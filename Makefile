@@ -6,7 +6,7 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim model layout layout-picture lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
+.PHONY: all cosim model layout layout-picture datasheet lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
 
 all: cosim model layout test-seq
 
@@ -151,6 +151,14 @@ sweep: cosim layout
 	printf '%s\n' $(SWEEP) | xargs -P 4 -I{} sh -c 'b=$${1%%:*}; c=$${1##*:}; \
 		signoff sim signoff/lapis.toml $$b --corner $$c -j 2 --out $(BUILD)/sweep/$$b-$$c > $(BUILD)/sweep/$$b-$$c.log 2>&1; \
 		echo "$$b $$c exit $$?"' _ {}
+
+# DATASHEET
+# The plots of doc/datasheet.md from a model run and a whole-circuit calibration
+# trace at tt, about 11 minutes on one core, with gnuplot (Debian's gnuplot-nox).
+# The transistor points are the tt figures of atten_1k and passband_100 in the
+# clean-clone `make check` of 8bb23f3.
+datasheet: cosim model layout
+	tclsh scripts/datasheet.tcl -atten_1k 80.22 -passband_100 -0.113
 
 # CONTINUOUS INTEGRATION
 # The configurations run side by side, each into its own log, printed in turn.
