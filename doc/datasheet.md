@@ -49,24 +49,26 @@ We list every row of the specification and every project row below, with its fig
 | CMFB phase margin, least of -40/27/85 C (cmfb_phase_margin) | at least 45 deg | 84.6 deg | 83.7 deg | 85.5 deg | schematic | 8bb23f3 |
 | Bias settling, longest of -40/27/85 C (bias_startup) | at most 100 us | 1.7 us | 2.3 us | 1.2 us | schematic | 8bb23f3 |
 | Reference current, least of -40/27/85 C (bias_alive) | at least 0.1 uA | 0.51 uA | 0.46 uA | 0.59 uA | schematic | 8bb23f3 |
-| Least attenuation from 1 to 10 kHz (model_atten) | at least 60 dB | (run pending) | (run pending) | (run pending) | model | (run pending) |
-| Passband ripple from 1 to 100 Hz (model_ripple) | at most 0.3 dB | (run pending) | (run pending) | (run pending) | model | (run pending) |
-| THD at 30 Hz, 1.2 Vpp differential (model_thd) | at most -66 dBc | (run pending) | (run pending) | (run pending) | model | (run pending) |
-| Model against transistors at 1 kHz (model_agreement) | at most 3 dB | (run pending) | (run pending) | (run pending) | model and extracted | (run pending) |
-| Failed checks of the sequencer bench (sequencer_bench) | 0 | (run pending) | | | RTL | (run pending) |
-| Checks run by the sequencer bench (sequencer_cases) | at least 128 | (run pending) | | | RTL | (run pending) |
-| Unknown outputs after reset (sequencer_reset) | 0 | (run pending) | | | gate level | (run pending) |
-| Setup slack, slow and fast corners (flow_setup) | at least 0 ns | (run pending) | | | routed | (run pending) |
-| Hold slack, slow and fast corners (flow_hold) | at least 0 ns | (run pending) | | | routed | (run pending) |
-| Violations after detailed routing (flow_route) | 0 | (run pending) | | | routed | (run pending) |
-| Derate applied by the flow (flow_derate) | at least 5% | (run pending) | | | routed | (run pending) |
+| Least attenuation from 1 to 10 kHz (model_atten) | at least 60 dB | 79.15 dB | 79.15 dB | 79.15 dB | model, first biquad's units from its extraction | 4499710, 1ab3a68 (tt) |
+| Passband ripple from 1 to 100 Hz (model_ripple) | at most 0.3 dB | 0.082 dB | 0.083 dB | 0.082 dB | model | 4499710, 1ab3a68 (tt) |
+| THD at 30 Hz, 1.2 Vpp differential (model_thd) | at most -66 dBc | -101.2 dBc | -99.1 dBc | -103.3 dBc | model | 4499710, 1ab3a68 (tt) |
+| Model against transistors at 1 kHz (model_agreement) | at most 3 dB | 0.85 dB | 0.92 dB | 0.79 dB | model and extracted | 4499710 |
+| Failed checks of the sequencer bench (sequencer_bench) | 0 | 0 | | | RTL | 4499710 |
+| Checks run by the sequencer bench (sequencer_cases) | at least 128 | 239,903 | | | RTL | 4499710 |
+| Unknown outputs after reset (sequencer_reset) | 0 | 0 | | | gate level | 4499710 |
+| Setup slack, slow and fast corners (flow_setup) | at least 0 ns | 991.6 ns | | | routed | bb2eda0 |
+| Hold slack, slow and fast corners (flow_hold) | at least 0 ns | 0.181 ns | | | routed | bb2eda0 |
+| Violations after detailed routing (flow_route) | 0 | 0 | | | routed | bb2eda0 |
+| Derate applied by the flow (flow_derate) | at least 5% | 5.00% | | | routed | bb2eda0 |
 | Largest OTA residual after a cold-start calibration (ota_residual) | at most 0.5 mV | 0.14 mV | 0.13 mV | 0.14 mV | extracted | 8bb23f3 |
 | Undecided latch samples (latch_undecided) | 0 | 0 | 0 | 0 | extracted | 8bb23f3 |
 | Gap between gates of opposite phases (switch_phase_gap) | at least 5 ns | 24.0 ns | 38.0 ns | 16.5 ns | schematic | 8bb23f3 |
 | Extracted cycle over schematic cycle, CPU (extracted_cycle_cpu) | at most 1.3 | 1.111 | | | both | 815ecbc |
-| Outputs off their reset-held levels (sequencer_reset_levels) | 0 | (run pending) | | | gate level | (run pending) |
-| Calibrations not ending 60 cycles after release (sequencer_reset_calibration) | 0 | (run pending) | | | gate level | (run pending) |
+| Outputs off their reset-held levels (sequencer_reset_levels) | 0 | 0 | | | gate level | 4499710 |
+| Calibrations not ending 60 cycles after release (sequencer_reset_calibration) | 0 | 0 | | | gate level | 4499710 |
 | Static linearity of lapis_bq1 alone (bq1_linearity) | at most 0.05% | | 0.0105% | | extracted | 8bb23f3 |
+
+The model, model agreement, sequencer and flow figures come from `signoff sim` runs of this configuration, one bench at a time, on the working trees of the commits named. The model bench was restructured in 1ab3a68 and read the same figures at tt before and after. The model rows read the first biquad's capacitor units from its extracted netlist and the second's from its schematic, and simulate the OTA at the same corner.
 
 The stretch rows gate nothing. The attenuation stretch is met at every corner and the dynamic-range stretch is not. The dynamic range is an estimate from .noise and sampled kT/C, because ngspice has no periodic noise analysis. The sequencer and flow rows run once, with no corner, and stand in the tt column. In the same run of 8bb23f3 the drawn first biquad passes DRC with no error in both the kit's KLayout deck and Magic's full rules, and LVS matches its 208 devices and 36 ports.
 
@@ -94,6 +96,10 @@ In each trial the selected OTA's output short opens for one cycle, and the OTA i
 The trace below is a whole-circuit run at tt on nominal devices with zero differential input and reset held for the first four cycles, made by `make datasheet`. Each OTA's code steps through its trials (0 and -1, then 8 and 7, 4 and 3, 2 and 1, 1 and 0) and ends at 0, as expected from the OTA's nominal raw offset at tt (0.16 mV, under half a step). The latch input of each trial reaches tens to hundreds of millivolts, far beyond the latch's own offset. The output stays shorted until ota4, whose outputs are the filter's, is trialled, and cal_done rises 60 cycles after release.
 
 ![Calibration at tt, whole circuit with the first biquad extracted](calibration.png)
+
+## Sequencer
+
+The sequencer (rtl/lapis_seq.sv) is synthesised to the kit's sky130_fd_sc_hd cells and taken through the stock OpenROAD flow on sky130hd (flow/, bench flow), timed at the slow (ss, 1.60 V, -40 C) and fast (ff, 1.95 V, 100 C) Liberty corners with 5% derate on cells and nets. In the run of bb2eda0 the routed block holds 309 cells (fill, tap and decap cells left out) of 2,899 um2 on a die of 71.7 by 71.7 um, with no routing violation. Yosys maps it to 292 cells, 38 of them flip-flops (gate-level reset test, run of 4499710).
 
 ## Layout
 
