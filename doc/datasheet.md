@@ -74,7 +74,7 @@ The stretch rows gate nothing. The attenuation stretch is met at every corner an
 
 ## Response
 
-The model is the sampled charge model of both biquads, with the capacitor units read from the netlist under test and each OTA's gain against output level, swing, offset and trim step simulated at the same corner. The curves below are the model at tt, on the tones of its sign-off bench and on added tones that fill 100 Hz to 1 kHz and cover the range at 20 a decade. The points are the whole-circuit figures at tt from the run of 8bb23f3. `make datasheet` draws both plots.
+The model is the sampled charge model of both biquads, with the capacitor units read from the netlist under test and each OTA's gain against output level, swing, offset and trim step simulated at the same corner. The curves below are the model at tt, on the tones of its sign-off bench and on added tones that fill 100 Hz to 1 kHz and cover the range at 20 a decade. The points are the whole-circuit figures at tt from the run of 8bb23f3. `make datasheet` draws both plots; those shown were drawn from the working tree of cc6d5c8.
 
 ![Response from 1 Hz to 10 kHz, model at tt, with the whole-circuit points](response.png)
 
@@ -93,7 +93,7 @@ While reset is asserted the filter runs with every trim at mid-scale, so the unt
 
 In each trial the selected OTA's output short opens for one cycle, and the OTA integrates its offset open loop, half the cycle with the trial code and half with its complement. The latch then reads the sign, so the search ends within half a trim step of the null. Trim codes run from -16 to 15 about mid-scale, with a step of 0.317 mV at tt. After the last bit the switch phases restart and cal_done rises. The codes hold until the next reset.
 
-The trace below is a whole-circuit run at tt on nominal devices with zero differential input and reset held for the first four cycles, made by `make datasheet`. Each OTA's code steps through its trials (0 and -1, then 8 and 7, 4 and 3, 2 and 1, 1 and 0) and ends at 0, as expected from the OTA's nominal raw offset at tt (0.16 mV, under half a step). The latch input of each trial reaches tens to hundreds of millivolts, far beyond the latch's own offset. The output stays shorted until ota4, whose outputs are the filter's, is trialled, and cal_done rises 60 cycles after release.
+The trace below is a whole-circuit run at tt on nominal devices with zero differential input and reset held for the first four cycles, made by `make datasheet` on the working tree of cc6d5c8 (487 s of CPU for 100 cycles). Each OTA's code steps through its trials (0 and -1, then 8 and 7, 4 and 3, 2 and 1, 1 and 0) and ends at 0, as expected from the OTA's nominal raw offset at tt (0.16 mV, under half a step). The latch input of each trial reaches tens to hundreds of millivolts, far beyond the latch's own offset. The output stays shorted until ota4, whose outputs are the filter's, is trialled, and cal_done rises 60 cycles after release.
 
 ![Calibration at tt, whole circuit with the first biquad extracted](calibration.png)
 
