@@ -22,8 +22,8 @@ xr2 cy vss vss sky130_fd_pr__res_high_po w=0.35 l=650 $ 600 kOhm, 0.6 uA
 xc4 cz cz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt for headroom at 1.62 V
 
 * SUM AND OUTPUTS
-xm1 gz g2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.62 l=4 ad=0.47 as=0.47 pd=3.82 ps=3.82 $ PTAT share
-xm2 gz cz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.31 l=4 ad=0.38 as=0.38 pd=3.2 ps=3.2 $ CTAT share, flat sum
+xm1 gz g2 vdd vdd sky130_fd_pr__pfet_01v8 w=3.24 l=5 nf=2 ad=0.94 as=0.94 pd=7.06 ps=7.06 $ PTAT share, 80% of the sum
+xm2 gz cz vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=3 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ CTAT share, the sum rises 5% from 27 to 85 C at tt
 xm3 gz gz vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ output reference, 16 um2 for 1% mirror error
 xo1 ib1 gz vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ draws 0.5 uA out of the OTA's ib
 xo2 ib2 gz vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xo1
