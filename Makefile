@@ -156,9 +156,9 @@ sweep: cosim layout
 # The plots of doc/datasheet.md from a model run and a whole-circuit calibration
 # trace at tt, about 11 minutes on one core, with gnuplot (Debian's gnuplot-nox).
 # The transistor points are the tt figures of atten_1k and passband_100 in the
-# clean-clone `make check` of 8bb23f3.
+# clean-clone `make check` of 95674ad.
 datasheet: cosim model layout
-	tclsh scripts/datasheet.tcl -atten_1k 80.22 -passband_100 -0.113
+	tclsh scripts/datasheet.tcl -atten_1k 80.19 -passband_100 -0.1127
 
 # CONTINUOUS INTEGRATION
 # The configurations run side by side, each into its own log, printed in turn.

@@ -12,7 +12,9 @@ corner where it runs.
 
 Sign-off figures come from one `make check` of commit 8bb23f3 on a clean
 clone (whole circuit with the first biquad extracted, and the drawn biquad on
-its own). Block figures come from `make blocks` and `make crossed` on the
+its own), unless a row names the clean-clone run of 95674ad, which carries the
+model, the logic's benches, the planted faults and a PTAT-leaning bias, and
+whose figures are in doc/datasheet.md. Block figures come from `make blocks` and `make crossed` on the
 cells of commit 595f639 (schematic). The review runs of `make review` and
 `make records` are named where they are used, and so are those not run.
 
@@ -49,7 +51,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - The cal bench reads each OTA's residual input offset; project row at most 0.5 mV.
      - cal.ota_residual_mv, row ota_residual.
-     - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (8bb23f3), after a sequencer fix whose cause and record are in doc/notes.md; the planted latch-sense fault (tests/faults/latch_sense.patch) is aimed at the sequencer bench, which printed 9,786 failed checks with it on a patched copy; the cal bench was not run with it
+     - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (8bb23f3), and 0.13, 0.19 and 0.13 mV in the clean-clone run of 95674ad, after a sequencer fix whose cause and record are in doc/notes.md; the planted latch-sense fault (tests/faults/latch_sense.patch) is aimed at the sequencer bench, which printed 9,786 failed checks with it on a patched copy and caught it in the run of 95674ad; the cal bench was not run with it
    * - R5
      - The trim step follows gm, which changes by 1.54 from -40 C to 85 C.
      - serious
@@ -85,7 +87,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - gap_ns is the smaller of the p1/p2 and p1b/p2b gaps.
      - benches/clocks.sp, row phase_gap.
-     - exists, met (least 15.3 ns, at ff, 1.98 V, -40 C); with the planted fault that drives p1b from the clock input (tests/faults/clock_p1b.patch) the clocks bench read gap_ns = -3.6 ns at ff_hot on a patched copy
+     - exists, met (least 15.3 ns, at ff, 1.98 V, -40 C); with the planted fault that drives p1b from the clock input (tests/faults/clock_p1b.patch) the clocks bench read gap_ns = -3.6 ns at ff_hot on a patched copy, and sign-off caught it in the run of 95674ad
    * - R11
      - The first biquad needs about 900 units of 50 fF, not 300.
      - moderate
@@ -103,7 +105,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - Total 110 uA against 150.
      - benches/idd.tcl, row supply_current.
-     - exists, met: 101.8 uA at tt (8bb23f3)
+     - exists, met: 101.8 uA at tt (8bb23f3), and 107.0 uA at tt with the PTAT-leaning bias of 95674ad (clean-clone run of 95674ad)
    * - S1
      - A part calibrated at -40 C and warmed to 85 C without a reset sees its trim correction grow by 1.5, so the output offset can exceed 4 mV.
      - serious
@@ -145,7 +147,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - The slip is chosen from its computed effect to cross a locked limit clearly, with the expected figure beside the fault entry.
      - The fault entry, run by signoff.
-     - exists: four of K5's units given to K1 in the schematic and the layout alike (tests/faults/bq1_k1_k5_units.patch); 0.77 dB of ripple on the ideal response of the units against 0.3 dB, and the model bench read 0.7696 dB at tt on a patched copy; the choice of slip is in doc/notes.md
+     - exists: four of K5's units given to K1 in the schematic and the layout alike (tests/faults/bq1_k1_k5_units.patch); 0.77 dB of ripple on the ideal response of the units against 0.3 dB, and the model bench read 0.7696 dB at tt on a patched copy; sign-off caught it in the run of 95674ad; the choice of slip is in doc/notes.md
    * - T4
      - The cal bench probes the OTA inputs inside lapis_bq1, which the extracted netlist names after coordinates unless they are labelled.
      - moderate

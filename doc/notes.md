@@ -72,7 +72,7 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 
 ## Crossed corners
 
-- **OTA unity-gain frequency under 1 MHz at two crossings.** With 12 pF a side it read 0.93 MHz at ss, 1.62 V, 85 C and 0.88 MHz at ff, 1.98 V, 85 C with high R and C (`make crossed`), because the bias current follows the high-resistance poly and gm falls when hot. A 20% larger current out of lapis_bias gave 1.13 and 1.06 MHz but took the least gain at ss, 1.62 V, 85 C from 69 to 62 dB, against 66 dB, because the strong-inversion gate diodes of the output cascodes ate the swing at 1.62 V. It was taken back. The fix is a current that rises with temperature: lapis_bias now takes 80% of its sum from the PTAT share, which meets 1 MHz and 66 dB at all ten corners on nominal devices (least 1.009 MHz and 66.27 dB; doc/blocks.md has the table and a third attempt with a two-kind core resistor that also met them). The margins are about 1% and 0.3 dB, inside the spread of the bias mirror and the OTA, and no mismatch was run at the crossings. The OTA's current at tt rises from 23.3 to 24.6 uA.
+- **OTA unity-gain frequency under 1 MHz at two crossings.** With 12 pF a side it read 0.93 MHz at ss, 1.62 V, 85 C and 0.88 MHz at ff, 1.98 V, 85 C with high R and C (`make crossed`), because the bias current follows the high-resistance poly and gm falls when hot. A 20% larger current out of lapis_bias gave 1.13 and 1.06 MHz but took the least gain at ss, 1.62 V, 85 C from 69 to 62 dB, against 66 dB, because the strong-inversion gate diodes of the output cascodes ate the swing at 1.62 V. It was taken back. The fix is a current that rises with temperature: lapis_bias now takes 80% of its sum from the PTAT share, which meets 1 MHz and 66 dB at all ten corners on nominal devices (least 1.009 MHz and 66.27 dB; doc/blocks.md has the table and a third attempt with a two-kind core resistor that also met them). The margins are about 1% and 0.3 dB, inside the spread of the bias mirror and the OTA, and no mismatch was run at the crossings. The OTA's current at tt rises from 23.3 to 24.6 uA, and the whole circuit's from 101.8 to 107.0 uA (clean-clone run of 95674ad, in which every row of sign-off was met with this bias).
 
 ## Review runs
 
