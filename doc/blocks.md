@@ -307,7 +307,7 @@ Each crossing ran at its own temperature only.
 
 - **Unity-gain frequency, first attempt.** We tried 20% more current out of lapis_bias into every OTA (xo1 to xo4 at W 4.8). The unity-gain frequency then read 1.13 MHz at ss_hot_low_v and 1.06 MHz at ff_hot_rc_high, but the least gain over +-0.3 V a side at ss_hot_low_v fell from 69.0 to 62.2 dB, against 66 dB, and the change was taken back.
 - **Why the gain fell.** At ss_hot_low_v the least gain is read at the ends of the swing, where the output cascodes have 46 mV (xqa) and 63 mV (xna) of Vds - Vdsat. Their gate diodes xp2 and xc1 are in strong inversion, so 20% more current moved vcp down 51 mV and vcn up 64 mV, which left 10 and 16 mV and doubled the output conductance. Scaling the current at each corner by itself gave a window at ss_hot_low_v of 22.36 uA (1 MHz) to 23.21 uA (66 dB) for one OTA, which drew 20.59 uA, and ff_hot_rc_high needs 23.16 uA. Both misses are at 85 C, so the fix is a current that rises with temperature rather than one that is larger everywhere. The pair's gm per uA falls 0.82 times from -40 to 85 C, less than 1/T, so an all-PTAT current overshoots (17.7 uA and 0.975 MHz at ss_cold).
-- **Second attempt, kept: a PTAT-leaning sum.** xm1 (PTAT share) at W 3.24, L 5 in two fingers and xm2 (CTAT share) at W 0.42, L 3. The PTAT share is 80% of the sum at tt, and the sum rises 5% from 27 to 85 C. Runs of ota_block and ota_trim at every corner on the cells with this change, nominal devices:
+- **Second attempt, kept: a PTAT-leaning sum.** xm1 (PTAT share) at W 3.24, L 5 in two fingers and xm2 (CTAT share) at W 0.42, L 3. The PTAT share is 80% of the sum at tt, and the sum rises 5% from 27 to 85 C. Runs of ota_block and ota_trim at every corner on the cells of 95674ad, which carry this change (`signoff sim` of benches/blocks.toml and benches/crossed.toml, schematic, nominal devices):
 
 | Figure | tt | ss_cold | ff_hot | ss_hot_low_v | ff_cold | ff_hot_low_v | sf | fs | ss_cold_rc_low | ff_hot_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -317,7 +317,7 @@ Each crossing ran at its own temperature only.
 | OTA supply current (uA) | 24.59 | 19.40 | 30.51 | 22.55 | 27.15 | 29.13 | 23.49 | 25.65 | 25.31 | 23.42 |
 
   op_ok reads 1 everywhere. The trim range is +5.16 and -4.84 mV at ss_cold, and the largest step 0.334 mV at ff_hot. Bias start-up settles in 1.98 us at ss_hot_low_v and 1.57 us at ff_hot_rc_high at 85 C, and the stability deck at those two crossings gives at least 88.8 deg of OTA and 84.1 deg of CMFB margin. Every miss is met, but thinly: 1.009 MHz and 66.27 dB, about 1% and 0.3 dB, inside the spread of the bias mirror and the OTA, and no mismatch samples were run at the crossings.
-- **Third attempt, not kept: a resistor of two kinds.** The core resistor as 80 kOhm of W 1 high_po in series with 80 kOhm of W 2 n-diffusion, whose spread is 10% against 14%, with the PTAT share at 86%. It met every figure too (least 1.017 MHz and 66.66 dB, both at ss_hot_low_v), but the n-diffusion takes about 2,700 um2 and a picofarad of junction at the core, and ngspice ignores its model's tref, so the simpler second attempt was kept.
+- **Third attempt, not kept: a resistor of two kinds.** The core resistor as 80 kOhm of W 1 high_po in series with 80 kOhm of W 2 n-diffusion, whose spread is 10% against 14%, with the PTAT share at 86%. It met every figure too in the same kind of runs, on the cells of 95674ad with this resistor in place of the second attempt (least 1.017 MHz and 66.66 dB, both at ss_hot_low_v), but the n-diffusion takes about 2,700 um2 and a picofarad of junction at the core, and ngspice ignores its model's tref, so the simpler second attempt was kept.
 - **Stability operating points.** The deck prints every OTA's input and output levels and refuses a margin unless they sit within 20 mV of vcmi and vcmo, which they did at every crossing. We added no nodeset.
 
 ### What we did not run

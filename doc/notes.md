@@ -87,4 +87,4 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **Sample count of zero.** Verilator 5.046 ran the model's `forever` loop with a `break` and a delay inside it correctly, but the count of samples that the loop kept read zero at the end. The loop is now a `while` on the file's end, and the count is right (tests/model.test runs the model and checks its report).
 - **10 kHz has no tone.** A tone at half the sample rate falls on the same two phases in every period, so its sampled amplitude depends on its phase alone. The attenuation grid stops at 9,980 Hz.
 - **A layout-only unit slip is not an extraction.** The first planted capacitor fault changed the capacitor array's row plan alone. signoff then refused the extracted netlist as not an extraction of lapis_bq1, because its capacitor areas no longer matched the schematic, and the row was not measured, which is no catch. Units drawn as dummies in the middle of a row also cut the top plate's strap, so the plates landed on coordinate-named nets. The fault now changes the schematic and the layout alike, with units moved between two capacitors that share a top plate (K1 and K5).
-- **Which slip.** On the ideal response of the units (scripts/filter.tcl), K6 one unit low gives 0.21 dB of ripple and K6 at five units 0.94 dB; K6 units given to K4 stay under 0.3 dB; K3 and K2 slips move the stop band by a few dB at most. Four of K5's ten units given to K1 gives 0.77 dB against the 0.3 dB limit, and keeps the array's wiring, so that slip is planted.
+- **Which slip.** On the ideal response of the units (scripts/filter.tcl, run by hand on the units of 4499710), K6 one unit low gives 0.21 dB of ripple and K6 at five units 0.94 dB; K6 units given to K4 stay under 0.3 dB; K3 and K2 slips move the stop band by a few dB at most. Four of K5's ten units given to K1 gives 0.77 dB against the 0.3 dB limit, and keeps the array's wiring, so that slip is planted.
