@@ -317,7 +317,7 @@ Each crossing ran at its own temperature only.
 | OTA supply current (uA) | 24.59 | 19.40 | 30.51 | 22.55 | 27.15 | 29.13 | 23.49 | 25.65 | 25.31 | 23.42 |
 
   op_ok reads 1 everywhere. The trim range is +5.16 and -4.84 mV at ss_cold, and the largest step 0.334 mV at ff_hot. Bias start-up settles in 1.98 us at ss_hot_low_v and 1.57 us at ff_hot_rc_high at 85 C, and the stability deck at those two crossings gives at least 88.8 deg of OTA and 84.1 deg of CMFB margin. Every miss is met, but thinly: 1.009 MHz and 66.27 dB, about 1% and 0.3 dB, inside the spread of the bias mirror and the OTA, and no mismatch samples were run at the crossings.
-- **Third attempt, not kept: a resistor of two kinds.** The core resistor as 80 kOhm of W 1 high_po in series with 80 kOhm of W 2 n-diffusion, whose spread is 10% against 14%, with the PTAT share at 86%. It met every figure too in the same kind of runs, on the cells of 95674ad with this resistor in place of the second attempt (least 1.017 MHz and 66.66 dB, both at ss_hot_low_v), but the n-diffusion takes about 2,700 um2 and a picofarad of junction at the core, and ngspice ignores its model's tref, so the simpler second attempt was kept.
+- **Third attempt, not kept: a resistor of two kinds.** The core resistor as 80 kOhm of W 1 high_po in series with 80 kOhm of W 2 n-diffusion, whose spread is 10% against 14%, with the PTAT share at 86%. It met every figure too in the same kind of runs, on the cells of bfe97f5 with its own change to lapis_bias (least 1.017 MHz and 66.66 dB, both at ss_hot_low_v), but the n-diffusion takes about 2,700 um2 and a picofarad of junction at the core, and ngspice ignores its model's tref, so the simpler second attempt was kept.
 - **Stability operating points.** The deck prints every OTA's input and output levels and refuses a margin unless they sit within 20 mV of vcmi and vcmo, which they did at every crossing. We added no nodeset.
 
 ### What we did not run
