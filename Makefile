@@ -6,7 +6,7 @@ SEQ_RTL   := rtl/lapis_seq.sv
 SEQ_COSIM := rtl/lapis_seq_cosim.v
 SEQ_TB    := tests/seq/lapis_seq_tb.sv
 
-.PHONY: all cosim model layout layout-picture datasheet lint test-seq test coeffs sim blocks crossed review records cpu sweep check clean
+.PHONY: all cosim model layout layout-picture datasheet lint test-seq test coeffs sim blocks crossed review records thd cpu sweep check clean
 
 all: cosim model layout test-seq
 
@@ -92,10 +92,14 @@ coeffs:
 	tclsh scripts/coeffs.tcl
 
 # WHOLE FILTER AT TT
+# The three records run side by side, one core each, and print in turn.
 sim: cosim layout
-	for bench in $(WHOLE); do \
-		signoff sim signoff/lapis.toml $$bench --corner tt --out $(BUILD)/sim/$$bench || exit 1; \
-	done
+	mkdir -p $(BUILD)/sim
+	@status=0; pids=""; for bench in $(WHOLE); do \
+		signoff sim signoff/lapis.toml $$bench --corner tt -j 1 --out $(BUILD)/sim/$$bench > $(BUILD)/sim/$$bench.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for bench in $(WHOLE); do cat $(BUILD)/sim/$$bench.log; done; exit $$status
 
 # BLOCK BENCHES
 # The review's block checks, outside sign-off, at the corners given.
@@ -133,6 +137,12 @@ crossed: cosim layout
 		case $$b in stability|startup) at="--at temp=$$t";; esac; \
 		signoff sim benches/crossed.toml $$b --corner $$c -j 1 $$at --out $(BUILD)/crossed/$$b-$$c \
 			> $(BUILD)/crossed/$$b-$$c.log 2>&1; echo "$$b $$c exit $$?"' _ {}
+
+# DISTORTION OF THE WHOLE CIRCUIT
+# The 30 Hz full-scale tone at tt with the first biquad extracted, about 930
+# cycles on one core.
+thd: cosim layout
+	signoff sim benches/blocks.toml thd --corner tt -j 1 --out $(BUILD)/thd/tt
 
 # CPU OF ONE CLOCK CYCLE
 # Twenty cycles of the whole circuit with the first biquad extracted and twenty
@@ -177,6 +187,9 @@ check: cosim model layout test-seq test
 		[ -n "$$start" ] && [ -n "$$end" ] || { echo "$$run: no times"; status=1; continue; }; \
 		awk -v run="$${run#$(BUILD)/signoff/}" -v s="$$start" -v e="$$end" 'BEGIN { printf "%-45s %6.0f s\n", run, e - s }'; \
 	done; \
+	echo "== CPU of the transients"; \
+	awk '/^cpu_s = / { split(FILENAME, part, "/"); printf "%-45s %8.1f s\n", part[3] "/" part[5] "/" part[6], $$3; sum += $$3; runs++ } \
+		END { printf "total of %d bench runs %8.1f s\n", runs, sum }' $(BUILD)/signoff/*/spec/*/*/command.log || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

@@ -5,11 +5,12 @@ source [file join $bench::root scripts model.tcl]
 # One record on nominal devices: a differential DC level with a 1 kHz tone of
 # full-scale peak. Reset is released in cycle 4 and cal_done rises 60 cycles
 # later. The filter then restarts from cleared integrators with both present,
-# so the window opens 280 samples later and holds six tone periods. On the
-# response of the capacitor units of cells/ this record reads the attenuation
-# within 0.21 dB of its settled value and the DC gain within 0.005 dB, at any
-# tone phase. The argument full opens the window 500 samples after cal_done,
-# for a check of the short record.
+# and the restart fit reads the level and the tone from 160 samples that open
+# 10 samples after the restart, while the filter still rings. With the poles 1%
+# away from those of the capacitor units the fit reads an 80 dB tone within
+# 0.05 dB (tests/restart_fit.test). The argument full runs on until 500
+# samples after the restart and also reads six whole tone periods from there
+# with a Hann window, as a check of the short record.
 # The DC gain rests on one level, so the output offset after calibration
 # enters it. On nominal devices that offset is a fraction of a millivolt
 # (make tone_off); up to 1.7 mV it moves the DC gain, and the attenuation
@@ -18,17 +19,28 @@ set level 0.2            ;# differential DC level, V
 set amplitude 0.4        ;# differential 1 kHz peak, V
 set tone 1000.0
 set release 4
-set settle [expr {"full" in $argv ? 500 : 280}]
-set window_start [expr {$release + 60 + $settle}]
-set window_cycles 120    ;# six tone periods
-set stop [expr {$window_start + $window_cycles + 1}]
+set opening 10
+set window_cycles 160
+set latest [expr {$release + 64}]    ;# last cycle in which the filter may restart
+set full [expr {"full" in $argv}]
+set full_opening 500
+set full_cycles 120      ;# six tone periods
+set stop [expr {$latest + ($full ? $full_opening + $full_cycles : $opening + $window_cycles) + 1}]
 set tone_off [expr {"tone_off" in $argv}]
+set poles [bench::restart_poles]
+
+# Level and tone of a window, read by the restart fit.
+proc read_window {samples} {
+    set fit [measure::restart_fit $samples -poles $::poles -tones $::tone -fs [expr {1.0 / $bench::period}]]
+    list [dict get $fit level] [lindex [measure::fitted_tone $fit $::tone] 0]
+}
 
 # The tone-off floor is read at +level and -level, whose mean gives the output
 # offset that the single level rests on.
 set fs [expr {1.0 / $bench::period}]
 set half [expr {$tone_off ? 0.0 : $amplitude / 2.0}]
 set results {}
+set total_cpu 0.0
 set runs [expr {$tone_off ? {1 plus -1 minus} : {1 plus}}]
 foreach {sign name} $runs {
     set dc [expr {$sign * $level / 2.0}]
@@ -36,32 +48,42 @@ foreach {sign name} $runs {
         "sin([expr {0.9 + $dc}] $half $tone)" "sin([expr {0.9 - $dc}] -$half $tone)" \
         $release $stop "v(outp) v(outn) v(cal_done)"]
     lassign [bench::ngspice $deck] log analysis wall text cpu
+    set total_cpu [expr {$total_cpu + $cpu}]
     set rows [measure::read_table [file join [bench::env DIR] atten_$name.txt] 6]
     set times [measure::column $rows 0]
     set diff [lmap p [measure::column $rows 1] n [measure::column $rows 3] {expr {$p - $n}}]
 
-    set done [measure::sample $times [measure::column $rows 5] [bench::sample_times [expr {$window_start - 1}] $window_start]]
-    if {[lindex $done 0] < 0.5 * [bench::vdd]} {
-        error "cal_done is low at the start of the window in the $name run, so the filter never ran"
-    }
-    set samples [measure::sample $times $diff [bench::sample_times $window_start [expr {$stop - 1}]]]
-    set samples [lrange $samples end-[expr {$window_cycles - 1}] end]
-    lassign [measure::tone $samples $fs $tone] out_amplitude
-    set mean [measure::mean $samples]
+    set first [bench::running_cycle $times [measure::column $rows 5] $release $latest]
+    set window_start [expr {$first + $opening}]
+    set samples [measure::sample $times $diff [bench::sample_times $window_start [expr {$window_start + $window_cycles - 1}]]]
+    lassign [read_window $samples] mean out_amplitude
     lappend results [list $mean $out_amplitude]
+    if {$full} {
+        set settled [measure::sample $times $diff [bench::sample_times [expr {$first + $full_opening}] [expr {$stop - 1}]]]
+        set settled [lrange $settled end-[expr {$full_cycles - 1}] end]
+        set full_result [list [measure::mean $settled] [lindex [measure::tone $settled $fs $tone] 0]]
+    }
     if {$name eq "plus"} {
         set record_times $times
         set record_done [measure::column $rows 5]
+        set record_first $first
     }
-    puts "run $name: mean [format %.6f $mean] V, 1 kHz [format %.3e $out_amplitude] V, CPU $cpu s for $stop cycles"
+    puts "run $name: filter running from cycle $first, mean [format %.6f $mean] V, 1 kHz [format %.3e $out_amplitude] V, CPU $cpu s for $stop cycles"
 }
 
 # FIGURES
+proc attenuation {mean out_amplitude} {
+    expr {[measure::db [expr {abs($mean / $::level)}]] - [measure::db [expr {$out_amplitude / $::amplitude}]]}
+}
 lassign [lindex $results 0] mean out_amplitude
 set dc_gain [expr {$mean / $level}]
 bench::figure dc_gain_db [measure::db [expr {abs($dc_gain)}]]
 if {!$tone_off} {
-    bench::figure atten_1k_db [expr {[measure::db [expr {abs($dc_gain)}]] - [measure::db [expr {$out_amplitude / $amplitude}]]}] %.2f
+    bench::figure atten_1k_db [attenuation $mean $out_amplitude] %.2f
+    if {$full} {
+        bench::figure full_dc_gain_db [measure::db [expr {abs([lindex $full_result 0] / $level)}]]
+        bench::figure full_atten_1k_db [attenuation {*}$full_result] %.2f
+    }
 } else {
     # The 1 kHz bin with the tone off, relative to DC as the tone's attenuation is read.
     set floors [lmap result $results {
@@ -70,35 +92,29 @@ if {!$tone_off} {
     bench::figure floor_1k_db [measure::worst min $floors] %.2f
     bench::figure offset_mv [expr {1000.0 * ([lindex $results 0 0] + [lindex $results 1 0]) / 2.0}] %.3f
 }
-bench::figure cpu_s_per_cycle [expr {$cpu / $stop}] %.3f
+bench::figure cpu_s $total_cpu %.1f
+bench::figure cpu_s_per_cycle [expr {$total_cpu / ($stop * [llength $results])}] %.3f
 
 # MODEL REPLAY
 # The model takes the record's input at the end of each phase 2, from the sources'
 # own expressions, and starts from cleared integrators in the cycle where the
 # record's cal_done is first high, when the shorts open. Its output then passes
-# through the same window and the same estimates as the circuit's.
+# through the same window and the same fit as the circuit's.
 if {!$tone_off} {
     set work [bench::env DIR]
     set parameters [dict get [model::prepare $work] parameters]
 
-    set done_levels [measure::sample $record_times $record_done [bench::sample_times 0 [expr {$stop - 1}]]]
-    set first [lsearch -exact [lmap v $done_levels {expr {$v > 0.5 * [bench::vdd] ? 1 : 0}}] 1]
-    if {$first < 0 || $first >= $window_start} {
-        error "cal_done never rose ahead of the window in the record"
-    }
+    set first $record_first
+    set window_start [expr {$first + $opening}]
     set pi [expr {acos(-1.0)}]
     set input {}
-    for {set n $first} {$n < $stop} {incr n} {
+    for {set n $first} {$n < $window_start + $window_cycles} {incr n} {
         set t [expr {[bench::edge_time $n] - 1e-6}]
         lappend input [expr {$level + $amplitude * sin(2.0 * $pi * $tone * $t)}]
     }
     lassign [model::run $parameters [list $input] $work] outputs
     set replay [lrange [lindex $outputs 0] [expr {$window_start - $first}] end]
-    set replay [lrange $replay end-[expr {$window_cycles - 1}] end]
-    lassign [measure::tone $replay $fs $tone] model_amplitude
-    set model_gain [expr {[measure::mean $replay] / $level}]
-    set model_atten [expr {[measure::db [expr {abs($model_gain)}]] - [measure::db [expr {$model_amplitude / $amplitude}]]}]
-    set circuit_atten [expr {[measure::db [expr {abs($dc_gain)}]] - [measure::db [expr {$out_amplitude / $amplitude}]]}]
+    set model_atten [attenuation {*}[read_window $replay]]
     bench::figure model_atten_1k_db $model_atten %.2f
-    bench::figure model_delta_db [expr {abs($circuit_atten - $model_atten)}] %.2f
+    bench::figure model_delta_db [expr {abs([attenuation {*}[lindex $results 0]] - $model_atten)}] %.2f
 }

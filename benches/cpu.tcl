@@ -15,6 +15,7 @@ foreach schematic {0 1} name {extracted schematic} {
     lappend decks [bench::top_deck cpu_$name "0.9" "0.9" 2 $cycles "v(outp) v(outn) v(cal_done)"]
 }
 set results {}
+set total 0.0
 foreach schematic {0 1} name {extracted schematic} run [bench::ngspice_side_by_side $decks 1] {
     lassign $run log analysis wall text cpu
     if {$cpu <= 0} {
@@ -25,10 +26,12 @@ foreach schematic {0 1} name {extracted schematic} run [bench::ngspice_side_by_s
         error "the $name run did not simulate the first biquad it was meant to"
     }
     dict set results $name [expr {$cpu / $cycles}]
+    set total [expr {$total + $cpu}]
     puts "$name: CPU $cpu s for $cycles cycles"
 }
 
 # FIGURES
+bench::figure cpu_s $total %.1f
 bench::figure cpu_s_per_cycle [dict get $results extracted] %.3f
 bench::figure schematic_cpu_s_per_cycle [dict get $results schematic] %.3f
 bench::figure extracted_ratio [expr {[dict get $results extracted] / [dict get $results schematic]}] %.3f

@@ -25,4 +25,5 @@ puts "CPU $cpu s for $stop cycles"
 # FIGURES
 # The source's current flows into its positive node, so the supply draws its negative.
 bench::figure idd_ua [expr {-1e6 * $current}] %.2f
+bench::figure cpu_s [expr {$cpu}] %.1f
 bench::figure cpu_s_per_cycle [expr {$cpu / $stop}] %.3f

@@ -99,4 +99,5 @@ puts "outputs [join $outputs { }] V, gain [format %.4f $gain], CPU $cpu s for [e
 # FIGURES
 bench::figure inl_pct [expr {100.0 * $inl}] %.4f
 bench::figure gain [expr {abs($gain)}]
+bench::figure cpu_s $cpu %.1f
 bench::figure cpu_s_per_cycle [expr {$cpu / (9.0 * $stop)}] %.3f

@@ -1,20 +1,25 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # RECORD
-# As the attenuation bench, with a 100 Hz tone and a window of two tone periods
-# that opens 200 samples after cal_done. On the response of the capacitor units
-# of cells/ this record reads the gain within 0.01 dB of its settled value at
-# any tone phase. The argument full opens it 300 samples after cal_done, for a
-# check of the short record. The DC reference comes from one level, so the output offset
-# enters it: 4 mV at 0.25 V is 0.14 dB at most.
+# As the attenuation bench, with a 100 Hz tone read by the restart fit from 200
+# samples, one tone period, that open 16 samples after the filter restarts.
+# With the poles 1% away from those of the capacitor units the fit reads the
+# gain within 0.005 dB (tests/restart_fit.test). The argument full runs on until
+# 300 samples after the restart and also reads two whole tone periods from there
+# with a Hann window, as a check of the short record. The DC reference comes
+# from one level, so the output offset enters it: 4 mV at 0.25 V is 0.14 dB at
+# most.
 set level 0.25
 set amplitude 0.3
 set tone 100.0
 set release 4
-set settle [expr {"full" in $argv ? 300 : 200}]
-set window_start [expr {$release + 60 + $settle}]
-set window_cycles 400
-set stop [expr {$window_start + $window_cycles + 1}]
+set opening 16
+set window_cycles 200
+set latest [expr {$release + 64}]    ;# last cycle in which the filter may restart
+set full [expr {"full" in $argv}]
+set full_opening 300
+set full_cycles 400
+set stop [expr {$latest + ($full ? $full_opening + $full_cycles : $opening + $window_cycles) + 1}]
 
 set fs [expr {1.0 / $bench::period}]
 set deck [bench::top_deck passband "sin([expr {0.9 + $level / 2.0}] [expr {$amplitude / 2.0}] $tone)" \
@@ -23,15 +28,22 @@ lassign [bench::ngspice $deck] log analysis wall text cpu
 set rows [measure::read_table [file join [bench::env DIR] passband.txt] 6]
 set times [measure::column $rows 0]
 set diff [lmap p [measure::column $rows 1] n [measure::column $rows 3] {expr {$p - $n}}]
-set done [measure::sample $times [measure::column $rows 5] [bench::sample_times $window_start $window_start]]
-if {$done < 0.5 * [bench::vdd]} {
-    error "cal_done is low at the start of the window, so the filter never ran"
-}
-set samples [lrange [measure::sample $times $diff [bench::sample_times $window_start [expr {$stop - 1}]]] end-[expr {$window_cycles - 1}] end]
-lassign [measure::tone $samples $fs $tone] out_amplitude
-set dc_gain [expr {[measure::mean $samples] / $level}]
-puts "mean [format %.6f [measure::mean $samples]] V, 100 Hz [format %.6f $out_amplitude] V, CPU $cpu s for $stop cycles"
+set first [bench::running_cycle $times [measure::column $rows 5] $release $latest]
+set window_start [expr {$first + $opening}]
+set samples [measure::sample $times $diff [bench::sample_times $window_start [expr {$window_start + $window_cycles - 1}]]]
+set fit [measure::restart_fit $samples -poles [bench::restart_poles] -tones $tone -fs $fs]
+set mean [dict get $fit level]
+set out_amplitude [lindex [measure::fitted_tone $fit $tone] 0]
+puts "filter running from cycle $first, mean [format %.6f $mean] V, 100 Hz [format %.6f $out_amplitude] V, CPU $cpu s for $stop cycles"
 
 # FIGURES
-bench::figure gain_100_db [expr {[measure::db [expr {$out_amplitude / $amplitude}]] - [measure::db [expr {abs($dc_gain)}]]}]
+proc gain {mean out_amplitude} {
+    expr {[measure::db [expr {$out_amplitude / $::amplitude}]] - [measure::db [expr {abs($mean / $::level)}]]}
+}
+bench::figure gain_100_db [gain $mean $out_amplitude]
+if {$full} {
+    set settled [lrange [measure::sample $times $diff [bench::sample_times [expr {$first + $full_opening}] [expr {$stop - 1}]]] end-[expr {$full_cycles - 1}] end]
+    bench::figure full_gain_100_db [gain [measure::mean $settled] [lindex [measure::tone $settled $fs $tone] 0]]
+}
+bench::figure cpu_s [expr {$cpu}] %.1f
 bench::figure cpu_s_per_cycle [expr {$cpu / $stop}] %.3f

@@ -260,3 +260,37 @@ proc bench::first_cpu {} {
     }
     return $cpu
 }
+
+# RESTART WINDOWS
+
+# Pole pairs {radius angle} of the two biquads, as the capacitor units of their
+# cells realise them, for the restart fit.
+proc bench::restart_poles {} {
+    variable root
+    if {[info commands ::model::units] eq ""} {
+        source [file join $root scripts model.tcl]
+    }
+    if {[info commands ::filter::realised] eq ""} {
+        source [file join $root scripts filter.tcl]
+    }
+    set poles {}
+    foreach cell {lapis_bq1 lapis_bq2} {
+        set units [model::units [model::subcircuit [file join $root cells $cell.spice] $cell]]
+        set coefficients [filter::units_coefficients [dict create \
+            ca [dict get $units ca] cb [dict get $units cb] n1 [dict get $units k1] n5 [dict get $units k5] \
+            n3 [dict get $units k3] n4 [dict get $units k4] n6 [dict get $units k6]]]
+        lappend poles [lrange [filter::realised $coefficients] 0 1]
+    }
+    return $poles
+}
+
+# The first cycle from first to last whose output sample finds cal_done high,
+# which is the filter's first sample after the integrators were cleared.
+proc bench::running_cycle {times done first last} {
+    set levels [measure::sample $times $done [sample_times $first $last]]
+    set index [lsearch -exact [lmap level $levels {expr {$level > 0.5 * [vdd]}}] 1]
+    if {$index < 0} {
+        error "cal_done never rose between cycles $first and $last"
+    }
+    expr {$first + $index}
+}

@@ -244,3 +244,217 @@ proc measure::worst {sense values args} {
     }
     return $best
 }
+
+# RESTART FIT
+
+# Level, tones and trend of a record that opens while the filter still rings
+# from a restart. After calibration clears the integrators, or after a step of
+# the input or of the trims, the sampled output is a level and its tones plus
+# the free response of the filter's pole pairs, which decays as r^n cos(theta n)
+# and r^n sin(theta n). A least-squares fit of all of them reads the level and
+# the tones long before the ringing has died away. Poles taken from the
+# capacitor units sit a little away from the circuit's, so each pole pair also
+# gets the terms n r^n cos and n r^n sin, the first order of a small error in
+# its radius and angle, which the fit then takes up instead of leaking it into
+# the tones.
+#   -poles {{r theta} ...}  pole pairs, radius and angle in radians a sample
+#   -tones {f ...}          tone frequencies, with -fs the sample rate
+#   -trend 1                a straight-line drift term
+#   -pole_error 0           leave out the first-order pole terms
+# Returns a dict: level, trend (a sample), tones as {f amplitude phase} with the
+# phase of a cosine at the record's first sample, and rms of the residual.
+proc measure::restart_fit {samples args} {
+    set options [dict create -poles {} -tones {} -fs 1.0 -trend 0 -pole_error 1]
+    foreach {key value} $args {
+        if {![dict exists $options $key]} {
+            error "restart_fit has no option '$key'"
+        }
+        dict set options $key $value
+    }
+    dict for {key value} $options {
+        set [string range $key 1 end] $value
+    }
+    variable pi
+    foreach x $samples {
+        if {![is_number $x]} {
+            error "sample '$x' is not a number"
+        }
+    }
+    set count [llength $samples]
+
+    # BASIS
+    set names {}
+    set columns {}
+    set ones {}
+    for {set n 0} {$n < $count} {incr n} {
+        lappend ones 1.0
+    }
+    lappend names level
+    lappend columns $ones
+    if {$trend} {
+        set column {}
+        for {set n 0} {$n < $count} {incr n} {
+            lappend column [expr {double($n)}]
+        }
+        lappend names trend
+        lappend columns $column
+    }
+    foreach f $tones {
+        if {![is_number $f] || $f <= 0.0 || $f >= $fs / 2.0} {
+            error "tone '$f' does not lie between 0 and half the sample rate $fs"
+        }
+        set omega [expr {2.0 * $pi * $f / $fs}]
+        set cosines {}
+        set sines {}
+        for {set n 0} {$n < $count} {incr n} {
+            lappend cosines [expr {cos($omega * $n)}]
+            lappend sines [expr {sin($omega * $n)}]
+        }
+        lappend names [list tone $f cos] [list tone $f sin]
+        lappend columns $cosines $sines
+    }
+    foreach pole $poles {
+        lassign $pole radius angle
+        if {[llength $pole] != 2 || ![is_number $radius] || ![is_number $angle] || $radius <= 0.0 || $radius >= 1.0} {
+            error "pole '$pole' is not a radius inside the unit circle and an angle"
+        }
+        set terms {{} {} {} {}}
+        for {set n 0} {$n < $count} {incr n} {
+            set decay [expr {$radius ** $n}]
+            set c [expr {$decay * cos($angle * $n)}]
+            set s [expr {$decay * sin($angle * $n)}]
+            lset terms 0 end+1 $c
+            lset terms 1 end+1 $s
+            lset terms 2 end+1 [expr {$n * $c}]
+            lset terms 3 end+1 [expr {$n * $s}]
+        }
+        lappend names pole pole
+        lappend columns [lindex $terms 0] [lindex $terms 1]
+        if {$pole_error} {
+            lappend names pole pole
+            lappend columns [lindex $terms 2] [lindex $terms 3]
+        }
+    }
+    if {$count < 2 * [llength $columns]} {
+        error "record of $count samples is too short for a fit of [llength $columns] terms"
+    }
+
+    set coefficients [least_squares $columns $samples]
+
+    # RESULTS
+    set result [dict create level 0.0 trend 0.0 tones {}]
+    set tone_terms [dict create]
+    foreach name $names value $coefficients {
+        switch -- [lindex $name 0] {
+            level - trend {
+                dict set result $name $value
+            }
+            tone {
+                dict lappend tone_terms [lindex $name 1] $value
+            }
+        }
+    }
+    foreach f $tones {
+        lassign [dict get $tone_terms $f] a b
+        dict lappend result tones [list $f [expr {hypot($a, $b)}] [expr {atan2(-$b, $a)}]]
+    }
+    set sum 0.0
+    for {set n 0} {$n < $count} {incr n} {
+        set fitted 0.0
+        foreach column $columns value $coefficients {
+            set fitted [expr {$fitted + $value * [lindex $column $n]}]
+        }
+        set sum [expr {$sum + ([lindex $samples $n] - $fitted) ** 2}]
+    }
+    dict set result rms [expr {sqrt($sum / $count)}]
+    return $result
+}
+
+# Amplitude and phase of one tone in a restart_fit result.
+proc measure::fitted_tone {fit f} {
+    foreach tone [dict get $fit tones] {
+        if {[lindex $tone 0] == $f} {
+            return [lrange $tone 1 2]
+        }
+    }
+    error "the fit holds no tone at $f"
+}
+
+# Least-squares solution of columns x = values by Householder QR, on columns
+# scaled to unit length. A column that the others nearly span is an error,
+# since its coefficient would mean nothing.
+proc measure::least_squares {columns values} {
+    set rows [llength $values]
+    set width [llength $columns]
+    set scales {}
+    set scaled {}
+    foreach column $columns {
+        if {[llength $column] != $rows} {
+            error "least squares needs columns as long as the values"
+        }
+        set norm 0.0
+        foreach x $column {
+            set norm [expr {$norm + $x * $x}]
+        }
+        set norm [expr {sqrt($norm)}]
+        if {$norm == 0.0} {
+            error "least squares with a column of zeros"
+        }
+        lappend scales $norm
+        lappend scaled [lmap x $column {expr {$x / $norm}}]
+    }
+    set b $values
+    for {set k 0} {$k < $width} {incr k} {
+        set column [lindex $scaled $k]
+        set sigma 0.0
+        for {set i $k} {$i < $rows} {incr i} {
+            set sigma [expr {$sigma + [lindex $column $i] ** 2}]
+        }
+        set alpha [expr {sqrt($sigma)}]
+        if {$alpha < 1e-8} {
+            error "least squares: term [expr {$k + 1}] of $width is spanned by the others"
+        }
+        set head [lindex $column $k]
+        if {$head > 0} {
+            set alpha [expr {-$alpha}]
+        }
+        # Householder vector v = x - alpha e_k, applied as I - 2 v v' / v'v
+        set v [lrepeat $k 0.0]
+        lappend v [expr {$head - $alpha}]
+        for {set i [expr {$k + 1}]} {$i < $rows} {incr i} {
+            lappend v [lindex $column $i]
+        }
+        set vv [expr {$sigma - $head * $head + ($head - $alpha) ** 2}]
+        for {set j $k} {$j < $width} {incr j} {
+            set target [lindex $scaled $j]
+            set dot 0.0
+            for {set i $k} {$i < $rows} {incr i} {
+                set dot [expr {$dot + [lindex $v $i] * [lindex $target $i]}]
+            }
+            set factor [expr {2.0 * $dot / $vv}]
+            for {set i $k} {$i < $rows} {incr i} {
+                lset target $i [expr {[lindex $target $i] - $factor * [lindex $v $i]}]
+            }
+            lset scaled $j $target
+        }
+        set dot 0.0
+        for {set i $k} {$i < $rows} {incr i} {
+            set dot [expr {$dot + [lindex $v $i] * [lindex $b $i]}]
+        }
+        set factor [expr {2.0 * $dot / $vv}]
+        for {set i $k} {$i < $rows} {incr i} {
+            lset b $i [expr {[lindex $b $i] - $factor * [lindex $v $i]}]
+        }
+    }
+
+    # BACK SUBSTITUTION
+    set solution [lrepeat $width 0.0]
+    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {
+        set sum [lindex $b $k]
+        for {set j [expr {$k + 1}]} {$j < $width} {incr j} {
+            set sum [expr {$sum - [lindex $scaled $j $k] * [lindex $solution $j]}]
+        }
+        lset solution $k [expr {$sum / [lindex $scaled $k $k]}]
+    }
+    lmap value $solution scale $scales {expr {$value / $scale}}
+}
