@@ -11,15 +11,15 @@ xb vdd vss gbp gbn outp outn ib_b vcmo c1 c1b c2 c2b tb4 tb3 tb2 tb1 tb0 lapis_o
 
 * INTEGRATING CAPACITORS
 * CA = CB = 258 units, 12.9 pF, sized for sampled kT/C
-xcap gan v1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
-xcan gap v1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
-xcbp gbn outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
-xcbn gbp outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mult=258
+xcap gan v1p sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mf=258 mult=258
+xcan gap v1n sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mf=258 mult=258
+xcbp gbn outp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mf=258 mult=258
+xcbn gbp outn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=258 mf=258 mult=258
 
 * K1 INPUT, SWITCHED, DELAY-FREE
 * K1 = 10/258, DC gain K1/K5 = 10/7 undoes the first section
-xk1p rap k1lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
-xk1n ran k1ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
+xk1p rap k1lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mf=10 mult=10
+xk1n ran k1ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mf=10 mult=10
 xs1p inp k1lp p2 p2b vdd vss lapis_tg
 xs2p vcmo k1lp p1 p1b vdd vss lapis_tg
 xs1n inn k1ln p2 p2b vdd vss lapis_tg
@@ -27,13 +27,13 @@ xs2n vcmo k1ln p1 p1b vdd vss lapis_tg
 
 * K1 INPUT, UNSWITCHED, CROSSED
 * with the switched K1 it makes the delayed input term K1 z^-1
-xk2p gap inp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
-xk2n gan inn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mult=10
+xk2p gap inp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mf=10 mult=10
+xk2n gan inn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=10 mf=10 mult=10
 
 * K5 FEEDBACK FROM OUTPUT, SWITCHED, DELAYED
 * K5 = 7/258; shares the right-plate switches with K1
-xk5p rap k5lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7 mult=7
-xk5n ran k5ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7 mult=7
+xk5p rap k5lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7 mf=7 mult=7
+xk5n ran k5ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=7 mf=7 mult=7
 xs5p outp k5lp p1 p1b vdd vss lapis_tg
 xs6p vcmo k5lp p2 p2b vdd vss lapis_tg
 xs5n outn k5ln p1 p1b vdd vss lapis_tg
@@ -47,8 +47,8 @@ xs4n ran gap p2 p2b vdd vss lapis_tg
 
 * K4 FIRST TO SECOND INTEGRATOR, SWITCHED, DELAY-FREE
 * K4 = 29/258 sets the first integrator's peak near full scale
-xk4p rbp k4lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=29 mult=29
-xk4n rbn k4ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=29 mult=29
+xk4p rbp k4lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=29 mf=29 mult=29
+xk4n rbn k4ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=29 mf=29 mult=29
 xs7p v1p k4lp p2 p2b vdd vss lapis_tg
 xs8p vcmo k4lp p1 p1b vdd vss lapis_tg
 xs7n v1n k4ln p2 p2b vdd vss lapis_tg
@@ -56,8 +56,8 @@ xs8n vcmo k4ln p1 p1b vdd vss lapis_tg
 
 * K6 DAMPING, SWITCHED, DELAY-FREE
 * K6 = 27/258 = 1/r^2 - 1
-xk6p rbp k6lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=27 mult=27
-xk6n rbn k6ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=27 mult=27
+xk6p rbp k6lp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=27 mf=27 mult=27
+xk6n rbn k6ln sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=27 mf=27 mult=27
 xs9p outp k6lp p2 p2b vdd vss lapis_tg
 xs10p vcmo k6lp p1 p1b vdd vss lapis_tg
 xs9n outn k6ln p2 p2b vdd vss lapis_tg
@@ -71,8 +71,8 @@ xs12n rbn gbp p2 p2b vdd vss lapis_tg
 
 * K3 INPUT TO SECOND INTEGRATOR, UNSWITCHED, CROSSED
 * K3 = 2/258 places the zero, the smallest capacitor (100 fF)
-xk3p gbp inp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mult=2
-xk3n gbn inn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mult=2
+xk3p gbp inp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mf=2 mult=2
+xk3n gbn inn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 m=2 mf=2 mult=2
 
 * CALIBRATION SHORTS
 xsc1 gap vcmi cal calb vdd vss lapis_tg

@@ -30,7 +30,8 @@ set lines [lmap line $lines {string map {/ _} $line}]
 # was not used: it folds devices of other widths into a fractional m, which
 # changes their bin, and it gives m, which draws the mismatch of one finger.
 # Capacitor units of one capacitor become one instance with m, as in the
-# schematic.
+# schematic, and with mf and mult at the same count, because the kit's ngspice
+# library divides the unit's mismatch by mf and its combined library by mult.
 # A value as Magic writes it, with an SPICE scale letter where it is large
 # (a perimeter of 1408.94 um comes out as 1.40894k).
 proc number {text} {
@@ -138,7 +139,7 @@ foreach key $order {
     set group [dict get $groups $key]
     set count [dict get $group count]
     if {[lindex $key 0] eq "cap"} {
-        puts $file "[dict get $group line] m=$count mult=$count"
+        puts $file "[dict get $group line] m=$count mf=$count mult=$count"
         continue
     }
     lassign [lrange $key end-1 end] width length
