@@ -3,7 +3,6 @@ lapis_clkgen phases at switch loads
 * SUPPLIES
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-vcm cm 0 {vdd/2}
 
 * CLOCK AND RUN
 * run moves 2 ns after the rising clk edges at 105 us and 205 us, as from the sequencer flip-flop.
@@ -15,67 +14,62 @@ vrun run 0 pwl(0 {vdd} 105.002u {vdd} 105.007u 0 205.002u 0 205.007u {vdd})
 xdut vdd vss clk run c1 c1b c2 c2b p1 p1b p2 p2b lapis_clkgen
 
 * SWITCH LOADS
-* Four CMFB switches of each OTA sit on c1 and on c2, twice the early estimate.
-.subckt switch_load24 g gb cm vdd vss
-xs1 cm cm g gb vdd vss lapis_tg
-xs2 cm cm g gb vdd vss lapis_tg
-xs3 cm cm g gb vdd vss lapis_tg
-xs4 cm cm g gb vdd vss lapis_tg
-xs5 cm cm g gb vdd vss lapis_tg
-xs6 cm cm g gb vdd vss lapis_tg
-xs7 cm cm g gb vdd vss lapis_tg
-xs8 cm cm g gb vdd vss lapis_tg
-xs9 cm cm g gb vdd vss lapis_tg
-xs10 cm cm g gb vdd vss lapis_tg
-xs11 cm cm g gb vdd vss lapis_tg
-xs12 cm cm g gb vdd vss lapis_tg
-xs13 cm cm g gb vdd vss lapis_tg
-xs14 cm cm g gb vdd vss lapis_tg
-xs15 cm cm g gb vdd vss lapis_tg
-xs16 cm cm g gb vdd vss lapis_tg
-xs17 cm cm g gb vdd vss lapis_tg
-xs18 cm cm g gb vdd vss lapis_tg
-xs19 cm cm g gb vdd vss lapis_tg
-xs20 cm cm g gb vdd vss lapis_tg
-xs21 cm cm g gb vdd vss lapis_tg
-xs22 cm cm g gb vdd vss lapis_tg
-xs23 cm cm g gb vdd vss lapis_tg
-xs24 cm cm g gb vdd vss lapis_tg
+* Each phase line carries the switches that lapis_top hangs on it. A switch's channel sits at the
+* level of the nets it joins, vcmo or vcmi from a lapis_bias, and vbn for the CMFB's NMOS switches.
+* The bias has a supply of its own, so idd_ua stays the clock generator's current.
+vbias vdda 0 {vdd}
+xbias vdda vss ib ib ib ib vcmo vcmi lapis_bias
+xbd ib ib vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ the four OTAs' xb0
+xbm vbn ib vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the OTA's xn0
+xbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as the OTA's xn2
+
+* one biquad's switches on one phase, eight at vcmo and four at vcmi
+.subckt biquad_phase g gb vcmo vcmi vdd vss
+xs1 vcmo vcmo g gb vdd vss lapis_tg
+xs2 vcmo vcmo g gb vdd vss lapis_tg
+xs3 vcmo vcmo g gb vdd vss lapis_tg
+xs4 vcmo vcmo g gb vdd vss lapis_tg
+xs5 vcmo vcmo g gb vdd vss lapis_tg
+xs6 vcmo vcmo g gb vdd vss lapis_tg
+xs7 vcmo vcmo g gb vdd vss lapis_tg
+xs8 vcmo vcmo g gb vdd vss lapis_tg
+xs9 vcmi vcmi g gb vdd vss lapis_tg
+xs10 vcmi vcmi g gb vdd vss lapis_tg
+xs11 vcmi vcmi g gb vdd vss lapis_tg
+xs12 vcmi vcmi g gb vdd vss lapis_tg
 .ends
 
-.subckt switch_load16 g gb cm vdd vss
-xs1 cm cm g gb vdd vss lapis_tg
-xs2 cm cm g gb vdd vss lapis_tg
-xs3 cm cm g gb vdd vss lapis_tg
-xs4 cm cm g gb vdd vss lapis_tg
-xs5 cm cm g gb vdd vss lapis_tg
-xs6 cm cm g gb vdd vss lapis_tg
-xs7 cm cm g gb vdd vss lapis_tg
-xs8 cm cm g gb vdd vss lapis_tg
-xs9 cm cm g gb vdd vss lapis_tg
-xs10 cm cm g gb vdd vss lapis_tg
-xs11 cm cm g gb vdd vss lapis_tg
-xs12 cm cm g gb vdd vss lapis_tg
-xs13 cm cm g gb vdd vss lapis_tg
-xs14 cm cm g gb vdd vss lapis_tg
-xs15 cm cm g gb vdd vss lapis_tg
-xs16 cm cm g gb vdd vss lapis_tg
+* one OTA's CMFB switches on one phase, two gates at vcmo and two NMOS switches at vbn
+.subckt cmfb_phase g gb vcmo vbn vdd vss
+xw1 vcmo vcmo g gb vdd vss lapis_tg
+xw2 vcmo vcmo g gb vdd vss lapis_tg
+xw3 vbn g vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xw4 vbn g vbn vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends
 
-xload1 p1 p1b cm vdd vss switch_load24
-xload2 p2 p2b cm vdd vss switch_load24
-xloadc1 c1 c1b cm vdd vss switch_load16
-xloadc2 c2 c2b cm vdd vss switch_load16
+xphase1a p1 p1b vcmo vcmi vdd vss biquad_phase
+xphase1b p1 p1b vcmo vcmi vdd vss biquad_phase
+xphase2a p2 p2b vcmo vcmi vdd vss biquad_phase
+xphase2b p2 p2b vcmo vcmi vdd vss biquad_phase
+xcmfb1a c1 c1b vcmo vbn vdd vss cmfb_phase
+xcmfb1b c1 c1b vcmo vbn vdd vss cmfb_phase
+xcmfb1c c1 c1b vcmo vbn vdd vss cmfb_phase
+xcmfb1d c1 c1b vcmo vbn vdd vss cmfb_phase
+xcmfb2a c2 c2b vcmo vbn vdd vss cmfb_phase
+xcmfb2b c2 c2b vcmo vbn vdd vss cmfb_phase
+xcmfb2c c2 c2b vcmo vbn vdd vss cmfb_phase
+xcmfb2d c2 c2b vcmo vbn vdd vss cmfb_phase
 
 * WIRES
-cwp1 p1 0 50f
-cwp1b p1b 0 50f
-cwp2 p2 0 50f
-cwp2b p2b 0 50f
-cwc1 c1 0 20f
-cwc1b c1b 0 20f
-cwc2 c2 0 20f
-cwc2b c2b 0 20f
+* as estimated in lapis_top
+cwp1 p1 0 100f
+cwp1b p1b 0 100f
+cwp2 p2 0 100f
+cwp2b p2b 0 100f
+cwc1 c1 0 40f
+cwc1b c1b 0 40f
+cwc2 c2 0 40f
+cwc2b c2b 0 40f
 
 * SOLVER
 * Trapezoidal steps of several ns along the gap ramp jump across the driver edges and ring by 0.1 V, so gear and a tight trtol are used.
