@@ -73,32 +73,42 @@ if {!$tone_off} {
 bench::figure cpu_s_per_cycle [expr {$cpu / $stop}] %.3f
 
 # MODEL REPLAY
-# The model takes the record's input at the end of each phase 2, from the sources'
-# own expressions, and starts from cleared integrators in the cycle where the
-# record's cal_done is first high, when the shorts open. Its output then passes
-# through the same window and the same estimates as the circuit's.
+# The sequencer opens the shorts and raises cal_done at the same rising clock edge,
+# so the first cycle whose sample (end of phase 1) finds cal_done high is the first
+# in which the filter runs. The model's first line is the cycle before it, the last
+# under the shorts, which open at its end with its phase-2 input on the unswitched
+# capacitors. Line k is then cycle first - 1 + k, and its phase-1 output is the
+# circuit's sample of that cycle. Each line's inputs come from the sources' own
+# expressions at the cycle's sample instant and 25 us later, 1 us before the next
+# rising edge. The replay's window holds the circuit's samples one for one and
+# passes through the same estimates. The sections' static transfer stays at zero
+# here, since only the model bench fits it.
 if {!$tone_off} {
     set work [bench::env DIR]
     set parameters [dict get [model::prepare $work] parameters]
 
     set done_levels [measure::sample $record_times $record_done [bench::sample_times 0 [expr {$stop - 1}]]]
     set first [lsearch -exact [lmap v $done_levels {expr {$v > 0.5 * [bench::vdd] ? 1 : 0}}] 1]
-    if {$first < 0 || $first >= $window_start} {
+    if {$first < 1 || $first >= $window_start} {
         error "cal_done never rose ahead of the window in the record"
     }
     set pi [expr {acos(-1.0)}]
     set input {}
-    for {set n $first} {$n < $stop} {incr n} {
-        set t [expr {[bench::edge_time $n] - 1e-6}]
-        lappend input [expr {$level + $amplitude * sin(2.0 * $pi * $tone * $t)}]
+    for {set n [expr {$first - 1}]} {$n < $stop} {incr n} {
+        set instants [list [lindex [bench::sample_times $n $n] 0] [expr {[bench::edge_time [expr {$n + 1}]] - 1e-6}]]
+        lappend input [lmap t $instants {expr {$level + $amplitude * sin(2.0 * $pi * $tone * $t)}}]
     }
     lassign [model::run $parameters [list $input] $work] outputs
-    set replay [lrange [lindex $outputs 0] [expr {$window_start - $first}] end]
+    set replay [lrange [lindex $outputs 0] [expr {$window_start - $first + 1}] end]
+    if {[llength $replay] != $stop - $window_start} {
+        error "the replay holds [llength $replay] samples for the window's [expr {$stop - $window_start}]"
+    }
     set replay [lrange $replay end-[expr {$window_cycles - 1}] end]
     lassign [measure::tone $replay $fs $tone] model_amplitude
     set model_gain [expr {[measure::mean $replay] / $level}]
     set model_atten [expr {[measure::db [expr {abs($model_gain)}]] - [measure::db [expr {$model_amplitude / $amplitude}]]}]
     set circuit_atten [expr {[measure::db [expr {abs($dc_gain)}]] - [measure::db [expr {$out_amplitude / $amplitude}]]}]
+    puts "model replay: lines from cycle [expr {$first - 1}], window of cycles [expr {$stop - $window_cycles}] to [expr {$stop - 1}]"
     bench::figure model_atten_1k_db $model_atten %.2f
     bench::figure model_delta_db [expr {abs($circuit_atten - $model_atten)}] %.2f
 }

@@ -13,7 +13,9 @@ puts "units of lapis_bq2: $units2"
 
 # RECORDS
 # Every record starts from cleared integrators. 1,000 samples settle the slowest
-# pole (radius 0.980) to e^-20 before a record is read.
+# pole (radius 0.980) to e^-20 before a record is read. Each cycle takes the input
+# at the end of phase 1 and half a period later at the end of phase 2, and the
+# model gives the phase-1 output that the ADC reads.
 set settle 1000
 set level 0.2                       ;# differential DC level, V
 set amplitude 0.4                   ;# stop-band tone peak, V
@@ -29,7 +31,7 @@ set thd_amplitude 0.6               ;# 1.2 Vpp differential
 
 set records {}
 foreach sign {1 -1} {
-    lappend records [lrepeat [expr {$settle + 1000}] [expr {$sign * $level}]]
+    lappend records [model::level_record [expr {$sign * $level}] [expr {$settle + 1000}]]
 }
 foreach f $atten_freqs {
     lappend records [model::tone_record $f $amplitude 0.0 [expr {$settle + 1000}] $fs]

@@ -1,4 +1,4 @@
-// Sampled charge model of the two biquads of LAPIS, one sample a clock period.
+// Sampled charge model of the two biquads of LAPIS, one clock period a step in its two phases.
 
 `timescale 1us / 1ns
 
@@ -7,11 +7,13 @@ module lapis_model;
   localparam real PERIOD = 50.0;  // us, 20 kHz clock
   localparam int  ITERATIONS = 8;  // fixed-point steps of each charge balance
   localparam int  MAX_POINTS = 256;
+  localparam int  ORDER = 5;       // highest power of the static transfer
 
   // CIRCUIT
   // Capacitors in units, per biquad: CA CB K1 K2 K3 K4 K5 K6
   real ca [2], cb [2], k1 [2], k2 [2], k3 [2], k4 [2], k5 [2], k6 [2];
-  real offset [4];                // input offset of each OTA after trim, V
+  real offset [4];                // input of each OTA at zero output after trim, V
+  real transfer [2][2:ORDER];     // static transfer of each section, a2 to a5
   real level [MAX_POINTS];        // OTA gain table: output level, V differential
   real gain [MAX_POINTS];         // large-signal gain at that level
   int  points;
@@ -19,9 +21,11 @@ module lapis_model;
   // STATE
   real v1 [2], y [2];             // integrator outputs, V differential
   real g1 [2], g2 [2];            // virtual-ground errors of the two integrators
-  real x_last [2];                // section input in the previous sample
+  real x_held [2];                // section input at the end of the previous phase 2
+  real x_phase1 [2];              // section input at the end of this phase 1
+  real y_phase1 [2];              // section output at the end of this phase 1
   real peak [4];                  // largest output magnitude of each OTA
-  int  clipped [4];               // samples with each OTA at its limit
+  int  clipped [4];               // phases with each OTA at its limit
 
   // OTA
   // Gain at an output level, linear between table points.
@@ -34,9 +38,23 @@ module lapis_model;
     return gain[k - 1] + (gain[k] - gain[k - 1]) * (v - level[k - 1]) / (level[k] - level[k - 1]);
   endfunction
 
-  // Virtual-ground error of an OTA at an output level: its offset less v_out / A(v_out).
+  // Virtual-ground error of an OTA at an output level. Each OTA's inverting input faces its
+  // positive output through the integrating capacitor (gan to v1p, gbn to outp), so the
+  // differential virtual ground is minus the OTA's own input: -(offset + v_out / A(v_out)).
   function automatic real ground_error(input logic [1:0] ota, input real v);
-    return offset[ota] - v / gain_at(v);
+    return -(offset[ota] + v / gain_at(v));
+  endfunction
+
+  // Section input through the section's static transfer, x + a2 x^2 + ... + a5 x^5.
+  function automatic real static_transfer(input bit s, input real x);
+    real sum, power;
+    sum = x;
+    power = x;
+    for (int k = 2; k <= ORDER; k++) begin
+      power = power * x;
+      sum = sum + transfer[s][k] * power;
+    end
+    return sum;
   endfunction
 
   // CHARGE BALANCE AT ONE VIRTUAL GROUND
@@ -61,47 +79,72 @@ module lapis_model;
     if ((v < 0 ? -v : v) > peak[ota]) peak[ota] = (v < 0 ? -v : v);
   endtask
 
-  // ONE SAMPLE OF ONE BIQUAD
-  // Phase 2 of clock period n. The first integrator (CA) takes K1 switched from the input,
-  // K1 unswitched from the crossed input and K5 charged to the output in phase 1. The second
-  // (CB) takes K4 switched from the first integrator's new output, K3 unswitched from the
-  // crossed input and K6 switched from its own output, which acts as part of its feedback.
-  task automatic section(input int s, input real x, output real out);
-    real q;
+  // PHASE 1 OF ONE BIQUAD
+  // The switched capacitors' right plates sit at vcmi, so only CA with the unswitched K2 and
+  // CB with the unswitched K3 stay on the virtual grounds. Both integrators follow the input's
+  // change since the end of phase 2, and the second one's output is the sample that the ADC
+  // and K5 take.
+  task automatic phase1(input int s, input real x_in);
+    real q, x;
+    x = static_transfer(1'(s), x_in);
 
-    q = ca[s] * (g1[s] - v1[s]) + k2[s] * (g1[s] + x_last[s]) - k5[s] * y[s]
+    q = ca[s] * (g1[s] - v1[s]) + k2[s] * (g1[s] + x_held[s] - x);
+    balance(2'(2 * s), ca[s], k2[s], q, v1[s], g1[s]);
+
+    q = cb[s] * (g2[s] - y[s]) + k3[s] * (g2[s] + x_held[s] - x);
+    balance(2'(2 * s + 1), cb[s], k3[s], q, y[s], g2[s]);
+
+    x_phase1[s] = x;
+    y_phase1[s] = y[s];
+  endtask
+
+  // PHASE 2 OF ONE BIQUAD
+  // The first integrator (CA) takes K1 switched from the input, K2 unswitched from the crossed
+  // input and K5 charged to the phase-1 output. The second (CB) takes K4 switched from the
+  // first integrator's new output, K3 unswitched from the crossed input and K6 switched from
+  // its own output, which acts as part of its feedback.
+  task automatic phase2(input int s, input real x_in);
+    real q, x;
+    x = static_transfer(1'(s), x_in);
+
+    q = ca[s] * (g1[s] - v1[s]) + k2[s] * (g1[s] + x_phase1[s]) - k5[s] * y_phase1[s]
         + (k1[s] - k2[s]) * x;
     balance(2'(2 * s), ca[s], k1[s] + k2[s] + k5[s], q, v1[s], g1[s]);
 
-    q = cb[s] * (g2[s] - y[s]) + k3[s] * (g2[s] + x_last[s]) + k4[s] * v1[s] - k3[s] * x;
+    q = cb[s] * (g2[s] - y[s]) + k3[s] * (g2[s] + x_phase1[s]) + k4[s] * v1[s] - k3[s] * x;
     balance(2'(2 * s + 1), cb[s] + k6[s], k3[s] + k4[s], q, y[s], g2[s]);
 
-    x_last[s] = x;
-    out = y[s];
+    x_held[s] = x;
   endtask
 
   // CALIBRATION SHORTS
-  // Outputs shorted, virtual grounds held at the input common mode, inputs present.
+  // Outputs shorted and virtual grounds held at the input common mode until the end of the
+  // cycle, when the shorts open with the input x on the unswitched capacitors.
   task automatic clear(input real x);
     for (int s = 0; s < 2; s++) begin
       v1[s] = 0.0;
       y[s]  = 0.0;
       g1[s] = 0.0;
       g2[s] = 0.0;
+      x_phase1[s] = 0.0;
+      y_phase1[s] = 0.0;
     end
-    x_last[0] = x;
-    x_last[1] = 0.0;
+    x_held[0] = static_transfer(0, x);
+    x_held[1] = static_transfer(1, 0.0);
   endtask
 
   // FILES
-  // Parameters: 16 unit counts (CA CB K1 K2 K3 K4 K5 K6 of each biquad), 4 offsets, the
-  // number of table points and then each point's level and gain. Input: one line a sample,
-  // clear flag and differential input. Output: one line a sample.
+  // Parameters: 16 unit counts (CA CB K1 K2 K3 K4 K5 K6 of each biquad), 4 offsets, a2 to a5
+  // of each section, the number of table points and then each point's level and gain.
+  // Input: one line a clock cycle, clear flag and the differential input at the ends of
+  // phase 1 and phase 2. Output: one line a cycle, the phase-1 outputs of the filter and
+  // of the first biquad, then their phase-2 outputs.
   string parameter_file, input_file, output_file;
+  string line, extra;
   int    parameters, stimulus, record;
-  int    items;
+  int    status;
   int    flag;
-  real   x, middle, out;
+  real   x1, x2;
   real   unit [16];
   int    samples;
 
@@ -132,6 +175,9 @@ module lapis_model;
     end
     for (int i = 0; i < 4; i++)
       if ($fscanf(parameters, "%f", offset[i]) != 1) fail("offsets cut short");
+    for (int s = 0; s < 2; s++)
+      for (int k = 2; k <= ORDER; k++)
+        if ($fscanf(parameters, "%f", transfer[s][k]) != 1) fail("static transfer cut short");
     if ($fscanf(parameters, "%d", points) != 1) fail("no table length");
     if (points < 2 || points > MAX_POINTS) fail("table length out of range");
     for (int i = 0; i < points; i++) begin
@@ -153,22 +199,35 @@ module lapis_model;
     end
     samples = 0;
 
-    // SAMPLES
-    items = $fscanf(stimulus, "%d %f", flag, x);
-    while (items != -1) begin
-      if (items != 2) fail($sformatf("input line %0d unreadable", samples + 1));
-      #(PERIOD);
-      if (flag != 0) begin
-        clear(x);
-        middle = 0.0;
-        out = 0.0;
-      end else begin
-        section(0, x, middle);
-        section(1, middle, out);
+    // CYCLES
+    // The first biquad's phase-1 output drives the second in phase 1, and its phase-2
+    // output in phase 2.
+    status = $fgets(line, stimulus);
+    while (status != 0) begin
+      // The $sscanf of Verilator 5.046 gives -1 where a trailing %s finds nothing, so each
+      // line is read once for its three fields and once more for anything after them.
+      if ($sscanf(line, "%d %f %f", flag, x1, x2) != 3)
+        fail($sformatf("input line %0d unreadable", samples + 1));
+      if ($sscanf(line, "%d %f %f %s", flag, x1, x2, extra) == 4)
+        fail($sformatf("input line %0d runs on into '%s'", samples + 1, extra));
+
+      #(PERIOD / 2.0);
+      if (flag == 0) begin
+        phase1(0, x1);
+        phase1(1, y_phase1[0]);
       end
-      $fwrite(record, "%.9e %.9e %.9e %.9e\n", out, middle, v1[0], v1[1]);
+
+      #(PERIOD / 2.0);
+      if (flag == 0) begin
+        phase2(0, x2);
+        phase2(1, y[0]);
+      end else begin
+        clear(x2);
+      end
+
+      $fwrite(record, "%.9e %.9e %.9e %.9e\n", y_phase1[1], y_phase1[0], y[1], y[0]);
       samples = samples + 1;
-      items = $fscanf(stimulus, "%d %f", flag, x);
+      status = $fgets(line, stimulus);
     end
     $fclose(stimulus);
     $fclose(record);

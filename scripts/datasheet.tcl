@@ -75,7 +75,7 @@ for {set k 0} {$k < 80} {incr k} {
 
 set records {}
 foreach sign {1 -1} {
-    lappend records [lrepeat [expr {$settle + 1000}] [expr {$sign * $level}]]
+    lappend records [model::level_record [expr {$sign * $level}] [expr {$settle + 1000}]]
 }
 foreach tone $tones {
     lassign $tone f count

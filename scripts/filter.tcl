@@ -254,3 +254,68 @@ proc filter::simulate {sections input} {
     }
     return $signal
 }
+
+# PHASE-1 OUTPUT
+# The ADC reads the output at the end of phase 1, when the second integrator
+# already carries the input through the unswitched K3, and K5 samples that same
+# value. With x1 and x2 the section input at the ends of phases 1 and 2 of cycle n:
+#   y1[n] = y2[n-1] + K3 (x1[n] - x2[n-1])
+#   v1[n] = v1[n-1] - K1 x2[n-1] + K5 y1[n]
+#   y2[n] = (y2[n-1] - K4 v1[n] + K3 (x2[n] - x2[n-1])) / (1 + K6)
+# The next section takes y1 as its x1 and y2 as its x2. filter::simulate and
+# section_response above keep the form in which K5 takes y2[n-1] and one input
+# serves both phases, in which the coefficients were designed.
+
+# Phase-1 and phase-2 outputs of a section at z = exp(j theta) for the complex
+# inputs x1 and x2, from the equations above with v1 eliminated:
+#   ((1 + K6 - z^-1)(1 - z^-1) + K4 K5 z^-1) Y2
+#       = ((K1 K4 + K3 K4 K5) z^-1 + K3 (1 - z^-1)^2) X2 - K3 K4 K5 X1
+proc filter::phase_response {coeffs theta x1 x2} {
+    dict with coeffs {}
+    set zi [cexpj [expr {-$theta}]]
+    set one_minus [csub {1.0 0.0} $zi]
+    set den [cadd [cmul [csub [list [expr {1.0 + $k6}] 0.0] $zi] $one_minus] [cscale $zi [expr {$k4 * $k5}]]]
+    set forward [cadd [cscale $zi [expr {$k1 * $k4 + $k3 * $k4 * $k5}]] [cscale [cmul $one_minus $one_minus] $k3]]
+    set num [csub [cmul $forward $x2] [cscale $x1 [expr {$k3 * $k4 * $k5}]]]
+    set y2 [cdiv $num $den]
+    set y1 [cadd [cmul $zi $y2] [cscale [csub $x1 [cmul $zi $x2]] $k3]]
+    list $y1 $y2
+}
+
+# Gain in dB of a cascade's phase-1 output at one frequency, for a tone whose
+# phase-2 sample comes half a clock period after its phase-1 sample.
+proc filter::phase1_cascade_db {sections f fs} {
+    variable pi
+    set theta [expr {2.0 * $pi * $f / $fs}]
+    set x1 {1.0 0.0}
+    set x2 [cexpj [expr {$theta / 2.0}]]
+    foreach coeffs $sections {
+        lassign [phase_response $coeffs $theta $x1 $x2] x1 x2
+    }
+    expr {20.0 * log10([cabs $x1])}
+}
+
+# Phase-1 and phase-2 output samples {y1 y2} of a cascade for a list of cycles
+# {x1 x2}. The first cycle is the last under the calibration shorts: its outputs
+# are zero, and the first section's unswitched capacitors keep its x2 when the
+# shorts open at its end.
+proc filter::simulate_phases {sections cycles} {
+    set signal $cycles
+    foreach coeffs $sections {
+        dict with coeffs {}
+        set v1 0.0
+        set y2 0.0
+        set held [lindex $signal 0 1]
+        set output [list {0.0 0.0}]
+        foreach cycle [lrange $signal 1 end] {
+            lassign $cycle x1 x2
+            set y1 [expr {$y2 + $k3 * ($x1 - $held)}]
+            set v1 [expr {$v1 - $k1 * $held + $k5 * $y1}]
+            set y2 [expr {($y2 - $k4 * $v1 + $k3 * ($x2 - $held)) / (1.0 + $k6)}]
+            lappend output [list $y1 $y2]
+            set held $x2
+        }
+        set signal $output
+    }
+    return $signal
+}

@@ -5,6 +5,7 @@ namespace eval model {
     variable binary [file join $root build model lapis_model]
     variable kinds {ca cb k1 k2 k3 k4 k5 k6}
     variable unit_size 4.85          ;# um, side of one capacitor unit
+    variable ota_instances {xa xb}   ;# OTA instances of a biquad
     variable least_gain 10.0         ;# incremental gain that ends the OTA's table
     variable trim_codes {-16 15}     ;# trim code range about mid-scale
 }
@@ -77,16 +78,15 @@ proc model::instance {line} {
 }
 
 # Capacitor units of each kind in a biquad's subcircuit, from its schematic or
-# from an extraction, read by the way each unit is wired: CA and CB between a
+# from an extraction, read by the way each capacitor is wired: CA and CB between a
 # virtual ground and its integrator's output, K2 and K3 between the input and a
 # virtual ground, and the switched ones by the nets their two plates are switched
-# to. Each kind's count is the mean of its two halves. A unit that fits no kind
-# is an error, so a netlist that the reading does not understand cannot pass.
+# to. Every capacitor is counted by its area in units, and both halves of a kind
+# must hold the same count. A capacitor that fits no kind, is not a whole number
+# of units or leaves the halves unequal is an error, so a netlist that the
+# reading does not understand cannot pass.
 proc model::units {lines} {
-    variable unit_size
     variable kinds
-    set ground1 {gap gan}
-    set ground2 {gbp gbn}
     set switches {}
     set capacitors {}
     foreach line $lines {
@@ -109,25 +109,10 @@ proc model::units {lines} {
                 lappend switches [list $drain $source $gate]
             }
             sky130_fd_pr__cap_mim_m3_1 {
-                foreach key {w l} {
-                    if {![dict exists $parameters $key] || ![measure::is_number [dict get $parameters $key]]} {
-                        error "capacitor without a readable $key: $line"
-                    }
-                }
-                if {abs([dict get $parameters w] - $unit_size) > 1e-6 || abs([dict get $parameters l] - $unit_size) > 1e-6} {
+                if {[inside_ota [lrange $nodes 0 1]]} {
                     continue
                 }
-                set count 1
-                foreach key {m mult} {
-                    if {[dict exists $parameters $key]} {
-                        set count [dict get $parameters $key]
-                        break
-                    }
-                }
-                if {![string is integer -strict $count] || $count < 1} {
-                    error "unit count '$count' is not a whole number: $line"
-                }
-                lappend capacitors [list {*}[lrange $nodes 0 1] $count $line]
+                lappend capacitors [list {*}[lrange $nodes 0 1] [capacitor_units $parameters $line] $line]
             }
             lapis_ota - default {
                 continue
@@ -166,9 +151,64 @@ proc model::units {lines} {
         if {$p == 0 || $n == 0} {
             error "no units of $kind in one half ($p and $n)"
         }
-        dict set result $kind [expr {($p + $n) / 2.0}]
+        if {$p != $n} {
+            error "the halves of $kind differ: $p and $n units"
+        }
+        dict set result $kind [expr {double($p)}]
     }
     return $result
+}
+
+# Units of one capacitor instance: its plate area w l times its count, over the
+# area of one unit. m and mult must agree, and mf, where it is given, must equal
+# the unit count, since the kit scales the capacitor's mismatch by it.
+proc model::capacitor_units {parameters line} {
+    variable unit_size
+    foreach key {w l} {
+        if {![dict exists $parameters $key] || ![measure::is_number [dict get $parameters $key]]} {
+            error "capacitor without a readable $key: $line"
+        }
+    }
+    set counts {}
+    foreach key {m mult} {
+        if {[dict exists $parameters $key]} {
+            set count [dict get $parameters $key]
+            if {![string is integer -strict $count] || $count < 1} {
+                error "unit count '$count' is not a whole number: $line"
+            }
+            lappend counts [expr {int($count)}]
+        }
+    }
+    if {[llength [lsort -unique $counts]] > 1} {
+        error "m and mult differ: $line"
+    }
+    set count [expr {[llength $counts] ? [lindex $counts 0] : 1}]
+    set area [expr {[dict get $parameters w] * [dict get $parameters l] * $count / ($unit_size * $unit_size)}]
+    set units [expr {round($area)}]
+    if {$units < 1 || abs($area - $units) > 1e-3} {
+        error "capacitor of [format %.4f $area] units, not a whole number of units: $line"
+    }
+    if {[dict exists $parameters mf]} {
+        set mf [dict get $parameters mf]
+        if {![string is integer -strict $mf] || $mf != $units} {
+            error "mf=$mf differs from the capacitor's $units units: $line"
+        }
+    }
+    return $units
+}
+
+# An extraction flattens the OTAs and names their inner nets after the instance
+# (xa_cmc), so a capacitor on such a net is the OTA's own and not the filter's.
+proc model::inside_ota {nets} {
+    variable ota_instances
+    foreach net $nets {
+        foreach instance $ota_instances {
+            if {[string match ${instance}_* $net]} {
+                return 1
+            }
+        }
+    }
+    return 0
 }
 
 # Kind and half (0 for the half whose virtual grounds are gan and gbn) of one
@@ -314,16 +354,24 @@ proc model::trimmed_offset {raw step} {
 
 # RUNNING THE MODEL
 
-proc model::write_parameters {path units1 units2 offsets levels gains} {
+# The parameter file of the model. The offsets are each OTA's input at zero
+# output, as ota_results gives it. transfer sets each section's static transfer
+# referred to its input, x + a2 x^2 + ... + a5 x^5, as a list of two dicts, one
+# a section, of the coefficients that are not zero. An empty transfer is zero.
+proc model::write_parameters {path units1 units2 offsets levels gains {transfer {}}} {
     variable kinds
+    if {[llength $offsets] != 4} {
+        error "four OTA offsets needed, [llength $offsets] given"
+    }
+    set coefficients [transfer_coefficients $transfer]
     set channel [open $path w]
     foreach units [list $units1 $units2] {
         puts $channel [join [lmap kind $kinds {dict get $units $kind}]]
     }
-    if {[llength $offsets] != 4} {
-        error "four OTA offsets needed, [llength $offsets] given"
-    }
     puts $channel [join $offsets]
+    foreach section $coefficients {
+        puts $channel [join $section]
+    }
     puts $channel [llength $levels]
     foreach v $levels g $gains {
         puts $channel "$v $g"
@@ -331,13 +379,97 @@ proc model::write_parameters {path units1 units2 offsets levels gains} {
     close $channel
 }
 
-# Run the model on records of differential input, each from cleared integrators,
-# as after calibration. Returns one list of output samples for each record, and
-# the model's report of its OTAs' peaks.
-proc model::run {parameters records work} {
+# a2 to a5 of both sections from a transfer as write_parameters takes it.
+proc model::transfer_coefficients {transfer} {
+    if {![llength $transfer]} {
+        set transfer {{} {}}
+    }
+    if {[llength $transfer] != 2} {
+        error "a static transfer for each of the two sections needed, [llength $transfer] given"
+    }
+    lmap section $transfer {
+        if {[llength $section] % 2} {
+            error "static transfer '$section' is not a dict of coefficients"
+        }
+        dict for {key value} $section {
+            if {$key ni {a2 a3 a4 a5}} {
+                error "static transfer coefficient '$key' is none of a2 a3 a4 a5"
+            }
+            if {![measure::is_number $value]} {
+                error "static transfer coefficient $key = '$value' is not a number"
+            }
+        }
+        lmap key {a2 a3 a4 a5} {
+            expr {[dict exists $section $key] ? [dict get $section $key] : 0.0}
+        }
+    }
+}
+
+# A parameter file as write_parameters writes it, back as a dict. A value that is
+# not a number, a file cut short and anything after the table are errors.
+proc model::read_parameters {path} {
+    variable kinds
+    if {![file readable $path]} {
+        error "no model parameters at $path"
+    }
+    set channel [open $path r]
+    set values [regexp -all -inline {\S+} [read $channel]]
+    close $channel
+    foreach value $values {
+        if {![measure::is_number $value]} {
+            error "$path: '$value' is not a number"
+        }
+    }
+    set needed [expr {16 + 4 + 8 + 1}]
+    if {[llength $values] < $needed} {
+        error "$path is cut short"
+    }
+    set points [lindex $values 28]
+    if {![string is integer -strict $points] || [llength $values] != $needed + 2 * $points} {
+        error "$path: [expr {[llength $values] - $needed}] table values for $points points"
+    }
+    set result [dict create]
+    foreach name {units1 units2} start {0 8} {
+        set units [dict create]
+        foreach kind $kinds value [lrange $values $start [expr {$start + 7}]] {
+            dict set units $kind $value
+        }
+        dict set result $name $units
+    }
+    dict set result offsets [lrange $values 16 19]
+    set transfer {}
+    foreach start {20 24} {
+        set section [dict create]
+        foreach key {a2 a3 a4 a5} value [lrange $values $start [expr {$start + 3}]] {
+            dict set section $key $value
+        }
+        lappend transfer $section
+    }
+    dict set result transfer $transfer
+    set table [lrange $values 29 end]
+    dict set result levels [lmap {v g} $table {set v}]
+    dict set result gains [lmap {v g} $table {set g}]
+    return $result
+}
+
+# Run the model on records, each a list of clock cycles {x1 x2} of differential
+# input at the ends of phase 1 and phase 2. The first cycle of a record is the
+# last one under the calibration shorts, which open at its end with its x2 on the
+# unswitched capacitors. A transfer given here replaces the file's. Returns one
+# list of phase-1 output samples for each record (the ADC's samples, a zero for
+# the first cycle), the model's report of its OTAs, and each record's rows of the
+# model's output file: phase-1 output of the filter and of the first biquad, then
+# their phase-2 outputs.
+proc model::run {parameters records work {transfer {}}} {
     variable binary
     if {![file executable $binary]} {
         error "no model at $binary (make model)"
+    }
+    if {[llength $transfer]} {
+        set values [read_parameters $parameters]
+        set parameters [file join $work model_parameters_transfer.txt]
+        write_parameters $parameters [dict get $values units1] [dict get $values units2] \
+            [dict get $values offsets] [dict get $values levels] [dict get $values gains] $transfer
     }
     set input [file join $work model_input.txt]
     set output [file join $work model_output.txt]
@@ -348,8 +480,8 @@ proc model::run {parameters records work} {
             error "empty record for the model"
         }
         set flag 1
-        foreach x $record {
-            puts $channel "$flag $x"
+        foreach cycle $record {
+            puts $channel "$flag $cycle"
             set flag 0
         }
         lappend lengths [llength $record]
@@ -362,24 +494,34 @@ proc model::run {parameters records work} {
     }
     set rows [measure::read_table $output 4]
     set outputs {}
+    set tables {}
     set start 0
     foreach length $lengths {
-        lappend outputs [measure::column [lrange $rows $start [expr {$start + $length - 1}]] 0]
+        set part [lrange $rows $start [expr {$start + $length - 1}]]
+        lappend outputs [measure::column $part 0]
+        lappend tables $part
         incr start $length
     }
-    list $outputs $report
+    list $outputs $report $tables
 }
 
 # SIGNALS AND SPECTRA
 
-# count samples of offset + amplitude sin(2 pi f n / fs).
+# count clock cycles of offset + amplitude sin(2 pi f t), each as its input at
+# the end of phase 1 (t = n / fs) and at the end of phase 2, half a period later.
 proc model::tone_record {f amplitude offset count fs} {
     set pi [expr {acos(-1.0)}]
     set record {}
     for {set n 0} {$n < $count} {incr n} {
-        lappend record [expr {$offset + $amplitude * sin(2.0 * $pi * $f * $n / $fs)}]
+        lappend record [list [expr {$offset + $amplitude * sin(2.0 * $pi * $f * $n / $fs)}] \
+            [expr {$offset + $amplitude * sin(2.0 * $pi * $f * ($n + 0.5) / $fs)}]]
     }
     return $record
+}
+
+# count clock cycles of a constant input.
+proc model::level_record {level count} {
+    lrepeat $count [list $level $level]
 }
 
 # Peak amplitude of a tone in a record that holds a whole number of its

@@ -76,4 +76,47 @@ test simulate-matches-response {the difference equations give the transfer funct
     measure::db [expr {$amplitude / 0.5}]
 } -result {-0.064 0.003}
 
+# PHASE-1 OUTPUT
+# The units of the cells, read at the end of phase 1 as the ADC reads them, and at
+# the end of phase 2 in the form in which the coefficients were designed.
+set units [list [filter::units_coefficients {ca 219 cb 219 n1 7 n5 10 n3 4 n4 14 n6 9}] \
+               [filter::units_coefficients {ca 258 cb 258 n1 10 n5 7 n3 2 n4 29 n6 27}]]
+
+test phase1-dc {the phase-1 output keeps the DC gain of one} -match near -body {
+    filter::phase1_cascade_db $units 0.001 $fs
+} -result {0.0 1e-6}
+
+test phase1-1k {the phase-1 output of the units reads 80.06 dB of attenuation at 1 kHz} -match near -body {
+    expr {-[filter::phase1_cascade_db $units 1000.0 $fs]}
+} -result {80.06 0.01}
+
+test phase1-9980 {the phase-1 output of the units reads 76.76 dB at 9,980 Hz} -match near -body {
+    expr {-[filter::phase1_cascade_db $units 9980.0 $fs]}
+} -result {76.76 0.01}
+
+test phase2-known {the phase-2 form reads 80.97 and 79.15 dB at the same two tones} -body {
+    lmap f {1000.0 9980.0} {format %.2f [expr {-[filter::cascade_db $units $f $fs]}]}
+} -result {80.97 79.15}
+
+test simulate-phases-dc {the phase recursion settles both outputs to the DC input} -match near -body {
+    set out [filter::simulate_phases $units [lrepeat 2000 {0.1 0.1}]]
+    expr {abs([lindex $out end 0] - 0.1) + abs([lindex $out end 1] - 0.1)}
+} -result {0.0 1e-6}
+
+test simulate-phases-matches-response {the phase recursion gives the phase-1 response at 1 kHz, 80.06 dB down} -match near -body {
+    set cycles {}
+    for {set n 0} {$n < 2400} {incr n} {
+        lappend cycles [list [expr {0.5 * sin(2.0 * $filter::pi * 1000.0 * $n / $fs)}] \
+            [expr {0.5 * sin(2.0 * $filter::pi * 1000.0 * ($n + 0.5) / $fs)}]]
+    }
+    set y1 [lmap cycle [lrange [filter::simulate_phases $units $cycles] 1200 end] {lindex $cycle 0}]
+    lassign [measure::tone $y1 $fs 1000.0] amplitude
+    expr {-[measure::db [expr {$amplitude / 0.5}]]}
+} -result {80.06 0.02}
+
+test simulate-phases-cleared {the first cycle gives zero, and the next follows the input's step through K3} -match near -body {
+    set out [filter::simulate_phases [lrange $units 0 0] {{0.0 0.3} {0.5 0.5}}]
+    expr {abs([lindex $out 0 0]) + abs([lindex $out 1 0] - 4.0 / 219.0 * 0.2)}
+} -result {0.0 1e-12}
+
 cleanupTests
