@@ -88,3 +88,8 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **10 kHz has no tone.** A tone at half the sample rate falls on the same two phases in every period, so its sampled amplitude depends on its phase alone. The attenuation grid stops at 9,980 Hz.
 - **A layout-only unit slip is not an extraction.** The first planted capacitor fault changed the capacitor array's row plan alone. signoff then refused the extracted netlist as not an extraction of lapis_bq1, because its capacitor areas no longer matched the schematic, and the row was not measured, which is no catch. Units drawn as dummies in the middle of a row also cut the top plate's strap, so the plates landed on coordinate-named nets. The fault now changes the schematic and the layout alike, with units moved between two capacitors that share a top plate (K1 and K5).
 - **Which slip.** On the ideal response of the units (scripts/filter.tcl, run by hand on the units of 4499710), K6 one unit low gives 0.21 dB of ripple and K6 at five units 0.94 dB; K6 units given to K4 stay under 0.3 dB; K3 and K2 slips move the stop band by a few dB at most. Four of K5's ten units given to K1 gives 0.77 dB against the 0.3 dB limit, and keeps the array's wiring, so that slip is planted.
+- **Phase-1 output.** The ADC and the transistor benches read the output at the end of phase 1, when the second integrator already carries the input through the unswitched K3, and K5 samples that same value. The model now runs each clock cycle as its two phases and gives the phase-1 output, with the input taken at the end of phase 1 and again half a period later at the end of phase 2. On the ideal units of the cells the phase-1 response (scripts/filter.tcl) reads 80.06 dB of attenuation at 1 kHz and 76.76 dB at 9,980 Hz, where the phase-2 form reads 80.97 dB and 79.15 dB. The model bench at tt (`signoff sim signoff/lapis.toml model --corner tt`, model on the tt OTA table with the extracted first biquad's units) read atten_min_db 76.76 at 9,980 Hz and atten_1k_db 80.06 on the tree of 27b5365, against 79.15 and 80.98 on the tree of b43054e. Ripple read 0.0823 dB against 0.0824 dB, and THD -100.7 dBc on both.
+- **Replay alignment.** The sequencer opens the shorts and raises cal_done at one rising clock edge, so the first cycle whose end-of-phase-1 sample finds cal_done high is the first in which the filter runs (cycle 64 of the atten record, from the sequencer's count). The replay's first line is the cycle before it, whose phase-2 input the unswitched capacitors hold when the shorts open. Line k is cycle first - 1 + k, and its phase-1 output is compared with the circuit's sample of the same cycle. Each line takes the input at that cycle's sample instant and 25 us later. Before, the model's end-of-phase-2 value of one cycle stood beside the circuit's phase-1 sample of the next.
+- **Offset sign.** Each OTA's inverting input faces its positive output through the integrating capacitor (gan to v1p, gbn to outp), so the differential virtual ground gan - gap is minus the OTA's own input, -(Vos + v/A), with Vos the input at zero output as the OTA deck reads it. The model had +Vos. From the first integrator's balance at DC, Vos moves a biquad's output by +(1 + K1/K5) Vos, so 1 mV on the first OTA gives +1.7 mV after the first biquad and +2.43 mV at the output, and tests/model.test now checks the sign.
+- **Units by area.** The unit reader used to skip any capacitor that was not one 4.85 um unit and to average the two halves. It now counts each capacitor's area in units and fails on a remainder, on halves that differ, on m and mult that differ, and on an mf other than the unit count. The merged extraction holds the OTAs' own MIM capacitors (15.7 um, about 10.48 units) on nets named after xa and xb, and those are left out by their nets.
+- **Static transfer.** The parameter file carries a2 to a5 of each section's static transfer, referred to the section's input and applied to both input samples of a cycle. They are zero until a fit from transistor runs fills them, and zero reproduces the model without them.
