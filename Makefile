@@ -118,11 +118,19 @@ review: cosim layout
 	signoff sim benches/blocks.toml raw_settle drift --corner tt --samples 4 -j 4 --out $(BUILD)/review/mismatch
 
 # FULL-LENGTH RECORDS
-# Each shortened sign-off record once more at tt with longer settling, the
-# calibration on mismatch samples 1 and 2 as in sign-off (signoff takes no single sample).
+# Each sign-off record once more at tt, run on to full settling, where its bench
+# prints the restart fit's figure of the short window beside the settled one. The
+# calibration runs mismatch samples 1 and 2 as in sign-off (signoff takes no single
+# sample). Four runs of one core side by side.
 records: cosim layout
-	signoff sim benches/blocks.toml atten_full passband_full --corner tt -j 2 --out $(BUILD)/records/nominal
-	signoff sim benches/blocks.toml cal_full --corner tt --samples 2 -j 2 --out $(BUILD)/records/cal_full
+	mkdir -p $(BUILD)/records
+	@status=0; \
+	signoff sim benches/blocks.toml atten_full passband_full --corner tt -j 2 --out $(BUILD)/records/nominal \
+		> $(BUILD)/records/nominal.log 2>&1 & nominal=$$!; \
+	signoff sim benches/blocks.toml cal_full --corner tt --samples 2 -j 2 --out $(BUILD)/records/cal_full \
+		> $(BUILD)/records/cal_full.log 2>&1 & cal=$$!; \
+	wait $$nominal || status=1; wait $$cal || status=1; \
+	cat $(BUILD)/records/nominal.log $(BUILD)/records/cal_full.log; exit $$status
 
 # CROSSED CORNERS
 # The block benches at the seven crossings of benches/crossed.toml, outside CI, two runs of

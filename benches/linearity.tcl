@@ -5,13 +5,15 @@ source [file join [file dirname [file normalize [info script]]] .. scripts bench
 # mid-scale and its input through 10 kOhm a side. It drives the input
 # capacitors of the second biquad (22 units a side to vcmo). Each of the nine
 # differential DC levels starts from cleared integrators: the input and output
-# shorts are held closed for two cycles and released, and the output is read at
-# the end of phase 1 of cycle 60, 1.2 time constants of the pole later. The part
-# of the step not yet settled scales with the level, so the straight-line fit
-# takes it up and the INL holds the section's nonlinearity, read on a response
-# that has reached 70% of its settled level.
+# shorts are held closed for two cycles and released. The restart fit reads the
+# settled output from the end of phase 1 of cycles 5 to 60, on the section's
+# own pole pair, so the OTAs' nonlinearity is read at the settled output levels
+# and not 1.2 time constants in, where the response had reached only 70% of
+# them. What the fit leaves of the step scales with the level, so the straight
+# line takes it up and not the INL.
 set levels {-0.6 -0.45 -0.3 -0.15 0.0 0.15 0.3 0.45 0.6}
 set release 2
+set first_read 5
 set read_cycle 60
 set stop [expr {$read_cycle + 1}]
 set period $bench::period
@@ -22,14 +24,12 @@ set deck [file join $dir linearity.sp]
 set release_time [expr {[bench::edge_time $release] + 10e-6}]
 set rail "0 {vdd} $release_time {vdd} [expr {$release_time + 5e-9}] 0"
 set ground "0 0 $release_time 0 [expr {$release_time + 5e-9}] {vdd}"
-set read_time [lindex [bench::sample_times $read_cycle $read_cycle] 0]
 
 set runs {}
-foreach level $levels {
+foreach level $levels number [lsearch -all $levels *] {
     lappend runs "alter vinp dc = [expr {0.9 + $level / 2.0}]" "alter vinn dc = [expr {0.9 - $level / 2.0}]" \
         "tran 100n [bench::edge_time $stop] 0 5u" \
-        "meas tran outp_level find v(outp) at=$read_time" "meas tran outn_level find v(outn) at=$read_time" \
-        "let out = outp_level - outn_level" "echo \"level $level out \$&out\"" "rusage time" "destroy all"
+        "wrdata [file join $dir linearity_$number.txt] v(outp) v(outn)" "rusage time" "destroy all"
 }
 
 # The bias and the clock generator are the bench's sources, from their
@@ -86,12 +86,14 @@ foreach {line seconds} [regexp -all -inline -line {Total analysis time \(seconds
 if {[llength $times] != [llength $levels]} {
     error "[llength $times] analysis times for [llength $levels] runs in $log"
 }
+set pole [lindex [bench::restart_poles] 0]
 set outputs {}
-foreach level $levels {
-    if {![regexp -line "^level [string map {. \\.} $level] out (\\S+)$" $text -> value]} {
-        error "no output for level $level in $log"
-    }
-    lappend outputs $value
+foreach level $levels number [lsearch -all $levels *] {
+    set rows [measure::read_table [file join $dir linearity_$number.txt] 4]
+    set times [measure::column $rows 0]
+    set out [lmap p [measure::column $rows 1] n [measure::column $rows 3] {expr {$p - $n}}]
+    set samples [measure::sample $times $out [bench::sample_times $first_read $read_cycle]]
+    lappend outputs [dict get [measure::restart_fit $samples -poles [list $pole] -pole_error 0] level]
 }
 lassign [measure::inl $levels $outputs] inl gain
 puts "outputs [join $outputs { }] V, gain [format %.4f $gain], CPU $cpu s for [expr {9 * $stop}] cycles"

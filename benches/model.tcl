@@ -1,5 +1,6 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 source [file join $bench::root scripts model.tcl]
+source [file join $bench::root scripts transfer.tcl]
 
 set fs [expr {1.0 / $bench::period}]
 set work [bench::env DIR]
@@ -10,6 +11,21 @@ dict with circuit {}
 puts "OTA: raw offset [format %.4f [expr {1e3 * $raw}]] mV, step [format %.4f [expr {1e3 * $step}]] mV, code $code"
 puts "units of lapis_bq1: $units1"
 puts "units of lapis_bq2: $units2"
+
+# STATIC TRANSFER OF EACH SECTION
+# Seven DC levels a section on transistors at this corner, each from cleared
+# integrators, read by the restart fit. A cubic through them, referred to the
+# section's input, carries the sections' distortion into the model, which the
+# OTA's gain table alone would put near -100 dBc.
+lassign [transfer::measure_sections $work [bench::restart_poles]] polynomial1 settled1 polynomial2 settled2 transfer_cpu transfer_cycles
+set transfer {}
+foreach polynomial [list $polynomial1 $polynomial2] settled [list $settled1 $settled2] section {1 2} {
+    set terms [transfer::input_referred $polynomial]
+    lappend transfer [dict create a2 [lindex $terms 0] a3 [lindex $terms 1]]
+    puts "section $section: levels [lmap v $settled {format %.6f $v}] V, gain [format %.5f [lindex $polynomial 1]],\
+        a2 [format %.3e [lindex $terms 0]] /V, a3 [format %.3e [lindex $terms 1]] /V^2"
+}
+puts "static transfer: CPU $transfer_cpu s for $transfer_cycles cycles of both sections"
 
 # RECORDS
 # Every record starts from cleared integrators. 1,000 samples settle the slowest
@@ -41,8 +57,11 @@ foreach f $ripple_freqs {
 }
 lappend records [model::tone_record $thd_freq $thd_amplitude 0.0 [expr {$settle + 2000}] $fs]
 
-lassign [model::run $parameters $records $work] outputs report
+lassign [model::run $parameters $records $work $transfer] outputs report
 puts [string trim $report]
+
+# The same distortion record without the static transfer, for the share of the OTA's gain table.
+lassign [model::run $parameters [lrange $records end end] $work] table_only
 
 # FIGURES
 set windows [lmap output $outputs {lrange $output $settle end}]
@@ -81,6 +100,11 @@ bench::figure atten_1k_db $atten_1k %.2f
 bench::figure ripple_db [model::ripple_db $passband] %.4f
 bench::figure gain_100_db [lindex $passband end] %.4f
 bench::figure thd_dbc $thd %.1f
+bench::figure thd_gain_table_dbc [model::thd_dbc [lrange [lindex $table_only 0] $settle end] $fs $thd_freq] %.1f
+foreach section {1 2} coefficients $transfer {
+    bench::figure transfer${section}_a2 [dict get $coefficients a2] %.4e
+    bench::figure transfer${section}_a3 [dict get $coefficients a3] %.4e
+}
 bench::figure dc_gain_db $dc_db %.4f
 bench::figure ota_swing_v [expr {min(-[lindex $levels 0], [lindex $levels end])}] %.3f
 set middle 0
@@ -92,3 +116,5 @@ foreach v $levels {
 bench::figure ota_gain_db [measure::db [lindex $gains $middle]] %.1f
 bench::figure raw_offset_mv [expr {1e3 * $raw}] %.4f
 bench::figure trim_step_mv [expr {1e3 * $step}] %.4f
+bench::figure cpu_s $transfer_cpu %.1f
+bench::figure transfer_cpu_s_per_cycle [expr {$transfer_cpu / $transfer_cycles}] %.3f
