@@ -1,22 +1,24 @@
 Design review findings
 ======================
 
-The plan was reviewed three times before design work. The first review (R1 to
-R13) worked concrete cases through the plan by hand; the second (S1 to S4) came
-later from a reading of the plan and the specification; the third (T1 to T5)
-read the plan's sections on layout, model, flow and CPU before the first
-biquad was drawn. The table gives each failing case, its severity, the fix and
-the test or run that covers it, with its state in this tree. "Exists" means the
-test or run is in the project and runs; "met" means its figure holds at every
-corner where it runs.
+The plan was reviewed four times. The first review (R1 to R13) worked concrete
+cases through the plan by calculation, without circuit simulation, before any
+design work; the second (S1 to S4) came later from a reading of the plan and
+the specification; the third (T1 to T5) read the plan's sections on layout,
+model, flow and CPU before the first biquad was drawn. The fourth (V1 to V9
+and U1 to U4) read the landed design of 2af7c43, its netlists, layout scripts,
+extracted netlists and sign-off run folders, ran short block benches and the
+model, and then read the plan's new sections on the CPU budget, the model, the
+second clock setting and the second biquad. The table gives each failing
+case, its severity, the fix and the test or run that covers it, with its state
+in this tree. "Exists" means the test or run is in the project and runs; "met"
+means its figure holds at every corner where it runs; "open" means the fix is
+not in this tree.
 
-Sign-off figures come from one `make check` of commit 8bb23f3 on a clean
-clone (whole circuit with the first biquad extracted, and the drawn biquad on
-its own), unless a row names the clean-clone run of 95674ad, which carries the
-model, the logic's benches, the planted faults and a PTAT-leaning bias, and
-whose figures are in doc/datasheet.md. Block figures come from `make blocks` and `make crossed` on the
-cells of commit 595f639 (schematic). The review runs of `make review` and
-`make records` are named where they are used, and so are those not run.
+Each figure names the run that made it. "Clean-clone run of X" is one
+`.ci/run` (`make check`) of commit X on a clean clone, whole circuit with the
+first biquad extracted and the drawn biquad on its own. Block figures come
+from `make blocks` and `make crossed` on the schematic, with the cells named.
 
 .. list-table::
    :header-rows: 1
@@ -33,13 +35,13 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - pfet_01v8_lvt pair in its own n-well; vcmi from a replica of tail and input device.
      - benches/ota_block.sp (Vds - Vdsat of every device, tail margin, gain over +-0.3 V a side), make blocks, make crossed.
-     - exists, met at the three locked corners and seven crossings (least gain 68.7 dB, at ff, 1.62 V, 85 C)
+     - exists, met at the three locked corners and seven crossings on nominal devices (least gain 66.27 dB, at ff, 1.62 V, 85 C, cells of 95674ad, doc/blocks.md); the margins of the output cascodes at ss, 1.62 V, 85 C are short (V3), which is open
    * - R2
      - Standard transmission gates have a dead band near 0.8 to 1.1 V at ss_cold.
      - serious
      - lvt transmission gates with Ron C under 2 us; complementary drive on the output shorts.
      - benches/tg_ron.sp (Ron from 0.3 to 1.3 V); row bq1_linearity (nine DC levels, lapis_bq1 extracted, ss_cold); cal bench at ss_cold starting from railed outputs.
-     - exists, met (Ron at most 27.6 kOhm; INL 0.0105% against 0.05%, 8bb23f3)
+     - exists, met (Ron at most 27.6 kOhm, cells of 595f639, which the later bias does not touch); INL 0.0091% against 0.05% with each level read settled by the restart fit (`signoff sim signoff/lapis_bq1.toml linearity --corner ss_cold` on this tree), 0.0092% read 1.2 time constants in (clean-clone run of 95674ad)
    * - R3
      - OTA inputs and CMFB sense nodes see only capacitors, so .op places them by leakage.
      - serious
@@ -50,14 +52,14 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - ota2 and ota4 reach the output with almost no gain, so an untrimmed filter can pass the 4 mV row.
      - serious
      - The cal bench reads each OTA's residual input offset; project row at most 0.5 mV.
-     - cal.ota_residual_mv, row ota_residual.
+     - cal.ota_residual_mv, row ota_residual; the planted logic slip tests/faults/msb_inversion_on_lsb.patch.
      - exists, met: largest residual 0.14 mV at tt, 0.13 mV at ss_cold and 0.14 mV at ff_hot over four samples each (8bb23f3), and 0.13, 0.19 and 0.13 mV in the clean-clone run of 95674ad, after a sequencer fix whose cause and record are in doc/notes.md; the planted latch-sense fault (tests/faults/latch_sense.patch) is aimed at the sequencer bench, which printed 9,786 failed checks with it on a patched copy and caught it in the run of 95674ad; the cal bench was not run with it
    * - R5
      - The trim step follows gm, which changes by 1.54 from -40 C to 85 C.
      - serious
      - Range at least +-4 mV at ss_cold, step at most 0.4 mV at ff_hot, odd-symmetric steering.
      - benches/ota_trim.sp over every code, make blocks and make crossed.
-     - exists, met (least range -4.15 mV at ss, 1.62 V, 85 C; largest step 0.36 mV at ff, 85 C, high R and C)
+     - exists, met at the locked corners (range +5.16 and -4.84 mV at ss_cold, largest step 0.334 mV at ff_hot, cells of 95674ad, doc/blocks.md); at ss, 1.62 V, 85 C the range is -4.07 and +4.34 mV and the step moves by 13% from -40 C (V4), which is open
    * - R6
      - The CPU budget assumed 1 s per cycle.
      - serious
@@ -68,8 +70,8 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - Dividing the clock for a half-passband setting aliases 9.95 kHz to 50 Hz.
      - serious for that setting
      - Chosen and reviewed when the setting is built.
-     - Model bench in that setting, not built (the setting is later work).
-     - not built
+     - None in this tree: the model run with a 9.95 kHz tone comes with the setting.
+     - not built; the plan has since chosen clock division (U2, U3), and no test covers the folding yet
    * - R8
      - A rectangular DFT after the restart at cal_done reads 67 to 87 dB on an ideal 80 dB filter; one DC level carries the offset.
      - moderate
@@ -87,7 +89,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - moderate
      - gap_ns is the smaller of the p1/p2 and p1b/p2b gaps.
      - benches/clocks.sp, row phase_gap.
-     - exists, met (least 15.3 ns, at ff, 1.98 V, -40 C); with the planted fault that drives p1b from the clock input (tests/faults/clock_p1b.patch) the clocks bench read gap_ns = -3.6 ns at ff_hot on a patched copy, and sign-off caught it in the run of 95674ad
+     - exists, met (least 15.3 ns, at ff, 1.98 V, -40 C, cells of 595f639); with the phases loaded as lapis_top estimates them (100 fF on each switch phase, 40 fF on each CMFB phase, V8) gap_ns reads 24.35 ns at tt and 16.89 ns at ff_hot (`signoff sim signoff/lapis.toml clocks`, tree of 25832e3); with the planted fault that drives p1b from the clock input (tests/faults/clock_p1b.patch) the clocks bench read gap_ns = -5.26 ns at ff_hot on a patched copy of that tree
    * - R11
      - The first biquad needs about 900 units of 50 fF, not 300.
      - moderate
@@ -111,7 +113,7 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
      - serious
      - Trim unit current made to follow the input pair's gm over temperature; a run that calibrates cold and measures hot.
      - benches/ota_trim.sp at -40, 27 and 85 C; drift in `make review` (calibrate at -40 C, filter at 85 C with those trims, four samples at tt).
-     - fix in the circuit (step within 3% at tt, 11% at ss); met in the cold-to-hot run (make review, sources of 18f67c7): calibrated at -40 C and filtering at 85 C with those trims, the output offset was 0.21, 0.06, 0.41 and 0.52 mV and the largest OTA residual 0.08, 0.12, 0.08 and 0.13 mV on samples 1 to 4 at tt
+     - fix in the circuit (step within 3% at tt and 11% at ss from -40 to 85 C, cells of 595f639; 13% at ss and 1.62 V with the bias of 95674ad, V4, open); met in the cold-to-hot run (make review, sources of 18f67c7): calibrated at -40 C and filtering at 85 C with those trims, the output offset was 0.21, 0.06, 0.41 and 0.52 mV and the largest OTA residual 0.08, 0.12, 0.08 and 0.13 mV on samples 1 to 4 at tt; not repeated with the bias of 95674ad
    * - S2
      - With the clock stopped at power-up the switched-capacitor CMFB is unsettled when the first trim decisions are taken.
      - serious
@@ -157,6 +159,6 @@ cells of commit 595f639 (schematic). The review runs of `make review` and
    * - T5
      - gap_ns compares p1 with p2 and p1b with p2b only, so a p1b of the wrong polarity or skewed beyond the gap could overlap the other phase.
      - moderate
-     - Covered by the project row switch_phase_gap, which measures from the later turn-off of one phase's two gates to the earlier turn-on of the other's, each edge searched on its own.
+     - The project row switch_phase_gap measures from the later turn-off of one phase's two gates to the earlier turn-on of the other's, each edge searched on its own.
      - clocks bench; the planted clock fault.
-     - row exists and is met; with the planted clock fault the clocks bench read tg_gap_ns = -4.2 ns at ff_hot on a patched copy; a p1b of the wrong polarity on its own was not simulated
+     - row exists and is met; with the planted clock fault the clocks bench read tg_gap_ns = -6.41 ns at ff_hot on a patched copy (tree of 25832e3); a p1b of the wrong polarity, driven as p1 through one more inverter on a copy of this tree and not kept as a fault, read gap_ns and tg_gap_ns = -25,006 ns at tt, an overlap of half a period (`signoff sim signoff/lapis.toml clocks --corner tt`)

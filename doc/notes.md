@@ -57,7 +57,7 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 
 ## Calibration
 
-- **Residual of 0.62 mV at ff_hot, sample 4 (first attempt).** The cal bench at ff_hot left ota1 of mismatch sample 4 with a residual input offset of 0.615 mV in filter operation, against 0.5 mV, and the output offset barely moved (1.98 mV raw, 1.97 mV trimmed, still within the 4 mV row). Its latch decisions were 01111, the code the nominal circuit reaches, so the calibration saw almost no offset where the filter sees 0.6 mV. Across the twelve samples the residuals lean negative (about -0.25 mV), which points at a difference between the two conditions: the trims are decided with every switch idle and the output short just released, while in the filter the switches inject charge into the virtual grounds each cycle and their mismatch adds an offset that calibration never sees. The cold-start run of the same sample misses too (0.96 mV). Not fixed yet; candidates are deciding the trims with the switch phases running on a held input, and smaller or compensated switches at the virtual grounds. Both rows stand in signoff/pending.
+- **Residual of 0.62 mV at ff_hot, sample 4 (first attempt).** The cal bench at ff_hot left ota1 of mismatch sample 4 with a residual input offset of 0.615 mV in filter operation, against 0.5 mV, and the output offset barely moved (1.98 mV raw, 1.97 mV trimmed, still within the 4 mV row). Its latch decisions were 01111, the code the nominal circuit reaches, so the calibration saw almost no offset where the filter sees 0.6 mV. Across the twelve samples the residuals lean negative (about -0.25 mV), which points at a difference between the two conditions: the trims are decided with every switch idle and the output short just released, while in the filter the switches inject charge into the virtual grounds each cycle and their mismatch adds an offset that calibration never sees. The cold-start run of the same sample misses too (0.96 mV). The candidates then were deciding the trims with the switch phases running on a held input, and smaller or compensated switches at the virtual grounds. Neither was needed: the cause was the trial code, found in the second attempt below, and both rows have been met at every corner and sample since the clean-clone run of 18f67c7.
 - **Residual up to a whole trim step on one side (second attempt).** Runs of the first sequence on the schematic (tt, four samples) read every residual between -0.01 and -0.38 mV, never positive. The cal bench now prints the latch input just before each strobe, and it showed the cause. A trial integrated the offset with the trial code alone, which lies one DAC unit (half a step) above the bits already decided, so the search ended on the highest code whose trial still read positive, and the null lay up to a whole step (0.31 mV at tt, 0.34 mV at ff_hot) away, always on the same side. The two conditions agree: ota1 of sample 1 ended with +29.5 mV at the latch at 16.9 mV a unit, which predicts -0.27 mV in the filter, and the filter read -0.266 mV (ota3, -0.256 predicted, -0.258 read). Switch charge injection, the first suspect, is not the cause. The sequencer now opens the trial OTA's short at the falling edge inside the first trial cycle, so that the OTA integrates for a whole cycle, half with the trial code and half with its complement (trial bit clear, lower bits set), one unit below the decided bits. The latch then compares the offset with the midpoint between the codes that remain, and the search ends within half a step. The sequence keeps its 60 cycles.
 - **Latch decision flipped by the solver.** After that change ota1 of mismatch sample 2 ran to the top code at tt and ff_hot (residual -1.60 and 0.78 mV), although the latch input of its first trial read the right sign. A probe of the latch showed the StrongARM output reversing in the one time step (8 to 10 ns) that ngspice took across the rising clock edge, while its strobe was still high and its inputs unchanged, and the sequencer read the reversed value. Gear alone, or trtol 7, did not stop it. Forcing steps of 1 ns for the first 11 ns after the edge did: the latch then held. The bench clock now carries a corner every nanosecond for 15 ns after each rising edge, written out cycle by cycle because ngspice sets no breakpoints in the repeats of a PWL with r= (a first version with r= still let ota1 of sample 1 at tt take one wrong decision, residual 0.37 mV). The whole-circuit benches also moved from trapezoidal integration to gear, which damps ringing on the regenerating nodes, at 1.26 times the CPU a cycle. The earlier residual misses at ff_hot (0.62 mV and 0.96 mV cold) may have had the same cause.
 
