@@ -147,7 +147,7 @@ crossed: cosim layout
 			> $(BUILD)/crossed/$$b-$$c.log 2>&1; echo "$$b $$c exit $$?"' _ {}
 
 # DISTORTION OF THE WHOLE CIRCUIT
-# The 30 Hz full-scale tone at tt with the first biquad extracted, about 930
+# The 30 Hz full-scale tone at tt with the first biquad extracted, about 1,270
 # cycles on one core.
 thd: cosim layout
 	signoff sim benches/blocks.toml thd --corner tt -j 1 --out $(BUILD)/thd/tt

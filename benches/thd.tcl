@@ -2,19 +2,21 @@ source [file join [file dirname [file normalize [info script]]] .. scripts bench
 
 # RECORD
 # The whole circuit with a 30 Hz tone of 1.2 Vpp differential, from reset release
-# in cycle 4. The harmonics are read by the restart fit over 667 samples (one
-# tone period) that open 200 samples after the filter restarts. The second
-# harmonic (60 Hz) lies near the angle of the slower pole pair (66 Hz), and this
-# opening keeps the fit within 1% of each harmonic with the poles 1% away
-# (tests/restart_fit.test). The fit is read with and without a straight-line
-# drift term, since a slow drift of the output leaks into the harmonics of a
-# plain fit.
+# in cycle 4. The harmonics are read by the restart fit over 1,000 samples, one
+# and a half tone periods, that open 200 samples after the filter restarts. The
+# second and fifth harmonics lie near the angles of the pole pairs (66 and
+# 158 Hz), and over one period a drift is nearly a sum of harmonics, so a
+# window of one period let the fit trade them against each other. Over this
+# window it reads each harmonic near -85 dBc within 0.5 dB with the poles 1%
+# away and 5 uV of noise (tests/restart_fit.test). The fit is read with and
+# without a straight-line drift term, since a slow drift of the output leaks
+# into the harmonics of a plain fit.
 set amplitude 0.6        ;# differential peak, V
 set tone 30.0
 set harmonics {30.0 60.0 90.0 120.0 150.0}
 set release 4
 set opening 200
-set window_cycles 667
+set window_cycles 1000
 set running [expr {$release + 61}]
 set stop [expr {$running + $opening + $window_cycles + 1}]
 

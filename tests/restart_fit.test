@@ -127,20 +127,60 @@ test fit-pole-error-offset-plain {without the first-order pole terms, 0.4 mV wit
     expr {$worst < 25e-6}
 } -result 1
 
-# HARMONICS AND DRIFT
-# The second harmonic lies near the slower pole pair's angle (66 Hz), so the
-# window opens 200 samples in, as the distortion bench opens it.
-test fit-harmonics-and-drift {harmonics of 30 Hz within 1% and a drift read from 667 samples} -body {
-    set tones {{30.0 0.6 0.2} {60.0 30e-6 1.0} {90.0 60e-6 -2.0} {120.0 10e-6 0.5} {150.0 20e-6 3.0}}
-    set fit [measure::restart_fit [restart_record 667 200 0.001 $tones [moved $unit_poles 1.01] $ringing 2e-7] \
-        -poles $unit_poles -tones {30.0 60.0 90.0 120.0 150.0} -fs 20000.0 -trend 1]
-    set errors {}
-    foreach tone $tones {
-        lassign $tone f amplitude
-        lappend errors [expr {abs([lindex [measure::fitted_tone $fit $f] 0] / $amplitude - 1.0) < 0.01}]
+# NOISE
+# A simulated record also holds what no term of the fit describes, a few
+# microvolts of it. A fixed-seed uniform noise of 5 uV rms stands in for that,
+# so that a fit whose terms nearly span each other shows its error.
+proc noisy {record seed} {
+    lmap x $record {
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        expr {$x + 5e-6 * sqrt(3.0) * (2.0 * $seed / 2147483648.0 - 1.0)}
     }
-    lappend errors [expr {abs([dict get $fit trend] / 2e-7 - 1.0) < 0.02}]
-} -result {1 1 1 1 1 1}
+}
+
+test fit-pole-error-stopband-noise {with 5 uV of noise the 1 kHz tone stays within 0.5 dB} -body {
+    set worst 0.0
+    foreach factor {1.01 0.99} {
+        foreach phase {0.0 1.6 3.1 4.7} {
+            set fit [measure::restart_fit [noisy [restart_record 160 10 0.2 [list [list 1000.0 40e-6 $phase]] [moved $unit_poles $factor] $ringing] 777] \
+                -poles $unit_poles -tones 1000.0 -fs 20000.0]
+            set worst [expr {max($worst, abs(20.0 * log10([lindex [measure::fitted_tone $fit 1000.0] 0] / 40e-6)))}]
+        }
+    }
+    expr {$worst < 0.5}
+} -result 1
+
+# HARMONICS AND DRIFT
+# Harmonics 2 to 5 of 30 Hz lie near the angles of the pole pairs (66 and
+# 158 Hz) and, over one tone period, a drift is nearly a sum of them. The
+# distortion bench therefore reads 1,000 samples, one and a half tone periods,
+# that open 200 samples after the restart. Over one period the terms nearly
+# span each other, and the noise moves the harmonics by several dB.
+set harmonics {{30.0 0.6 0.2} {60.0 34e-6 1.0} {90.0 42e-6 -2.0} {120.0 15e-6 0.5} {150.0 20e-6 3.0}}
+proc harmonic_errors {factor count} {
+    set record [noisy [restart_record $count 200 0.001 $::harmonics [moved $::unit_poles $factor] {{0.3 -0.1} {0.2 -0.25}} 2.5e-7] 12345]
+    set fit [measure::restart_fit $record -poles $::unit_poles -tones {30.0 60.0 90.0 120.0 150.0} -fs 20000.0 -trend 1]
+    set errors {}
+    foreach tone [lrange $::harmonics 1 end] {
+        lassign $tone f amplitude
+        lappend errors [expr {abs(20.0 * log10([lindex [measure::fitted_tone $fit $f] 0] / $amplitude))}]
+    }
+    list [dict get $fit trend] [tcl::mathfunc::max {*}$errors]
+}
+
+test fit-harmonics-and-drift {harmonics near -85 dBc within 0.5 dB and the drift within 5% from 1,000 samples, poles 1% away, 5 uV of noise} -body {
+    set results {}
+    foreach factor {1.01 0.99} {
+        lassign [harmonic_errors $factor 1000] trend worst
+        lappend results [expr {$worst < 0.5}] [expr {abs($trend / 2.5e-7 - 1.0) < 0.05}]
+    }
+    return $results
+} -result {1 1 1 1}
+
+test fit-harmonics-one-period {from 667 samples, one tone period, the same records miss a harmonic by more than 3 dB} -body {
+    lassign [harmonic_errors 1.01 667] trend worst
+    expr {$worst > 3.0}
+} -result 1
 
 # BAD INPUT
 test fit-short-record {a record shorter than twice the terms fails} -body {
