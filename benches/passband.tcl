@@ -1,11 +1,14 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # RECORD
-# As the attenuation bench, with a 100 Hz tone read by the restart fit from 200
-# samples, one tone period, that open 16 samples after the filter restarts.
-# With the poles 1% away from those of the capacitor units the fit reads the
-# gain within 0.005 dB (tests/restart_fit.test). The argument full runs on until
-# 300 samples after the restart and also reads two whole tone periods from there
+# As the attenuation bench, with a 100 Hz tone read by the restart fit from 300
+# samples, one and a half tone periods, that open 16 samples after the filter
+# restarts. 100 Hz lies between the angles of the two pole pairs, and over one
+# period the fit's first-order pole terms trade with the tone (0.014 dB off the
+# settled gain on the record of `make records`, tree of 469fb5c). Over this
+# window, with the poles 1% away and 5 uV of noise, the fit reads the gain
+# within 0.002 dB (tests/restart_fit.test). The argument full runs on until 300
+# samples after the restart and also reads two whole tone periods from there
 # with a Hann window, as a check of the short record. The DC reference comes
 # from one level, so the output offset enters it: 4 mV at 0.25 V is 0.14 dB at
 # most.
@@ -14,7 +17,7 @@ set amplitude 0.3
 set tone 100.0
 set release 4
 set opening 16
-set window_cycles 200
+set window_cycles 300
 set latest [expr {$release + 64}]    ;# last cycle in which the filter may restart
 set full [expr {"full" in $argv}]
 set full_opening 300

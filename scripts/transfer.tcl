@@ -3,6 +3,7 @@
 namespace eval transfer {
     variable levels1 {-0.6 -0.4 -0.2 0.0 0.2 0.4 0.6}    ;# first biquad's input, full scale
     variable levels2 {-0.45 -0.3 -0.15 0.0 0.15 0.3 0.45} ;# second's, the first's output at full scale
+    variable lead 40         ;# cycles before the first level, shorts closed, for the bias and the CMFB to settle
     variable release 2       ;# cycles of each level with the shorts closed
     variable hold 60         ;# cycles of each level in all
     variable opening 3       ;# cycles from the release to the window
@@ -22,6 +23,7 @@ namespace eval transfer {
 proc transfer::deck {path} {
     variable levels1
     variable levels2
+    variable lead
     variable release
     variable hold
     set period $bench::period
@@ -30,8 +32,8 @@ proc transfer::deck {path} {
     set open "0 0"
     set waves [lrepeat 4 ""]
     foreach level1 $levels1 level2 $levels2 step [lsearch -all $levels1 *] {
-        set closed [expr {[bench::edge_time [expr {$step * $hold}]] + 10e-6}]
-        set opened [expr {[bench::edge_time [expr {$step * $hold + $release}]] + 10e-6}]
+        set closed [expr {[bench::edge_time [expr {$lead + $step * $hold}]] + 10e-6}]
+        set opened [expr {[bench::edge_time [expr {$lead + $step * $hold + $release}]] + 10e-6}]
         if {$step > 0} {
             append short " $closed 0 [expr {$closed + 5e-9}] {vdd}"
             append open " $closed {vdd} [expr {$closed + 5e-9}] 0"
@@ -53,7 +55,7 @@ proc transfer::deck {path} {
             }
         }
     }
-    set stop [expr {[llength $levels1] * $hold + 1}]
+    set stop [expr {$lead + [llength $levels1] * $hold + 1}]
     set table [file rootname $path].txt
     set channel [open $path w]
     puts $channel "* lapis_bq1 and lapis_bq2 static transfer, one restart a level
@@ -115,13 +117,14 @@ wrdata $table v(outp1) v(outn1) v(outp2) v(outn2)
 # constants they trade the level against the ringing.
 proc transfer::settled {times outputs pole} {
     variable levels1
+    variable lead
     variable release
     variable hold
     variable opening
     set settled {}
     for {set step 0} {$step < [llength $levels1]} {incr step} {
-        set first [expr {$step * $hold + $release + $opening}]
-        set last [expr {($step + 1) * $hold - 1}]
+        set first [expr {$lead + $step * $hold + $release + $opening}]
+        set last [expr {$lead + ($step + 1) * $hold - 1}]
         set samples [measure::sample $times $outputs [bench::sample_times $first $last]]
         lappend settled [dict get [measure::restart_fit $samples -poles [list $pole] -pole_error 0] level]
     }

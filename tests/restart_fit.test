@@ -42,6 +42,17 @@ proc restart_record {count first level tones poles ringing {drift 0.0}} {
 }
 set ringing {{-0.2 0.1} {0.15 -0.25}}
 
+# NOISE
+# A simulated record also holds what no term of the fit describes, a few
+# microvolts of it. A fixed-seed uniform noise of 5 uV rms stands in for that,
+# so that a fit whose terms nearly span each other shows its error.
+proc noisy {record seed} {
+    lmap x $record {
+        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
+        expr {$x + 5e-6 * sqrt(3.0) * (2.0 * $seed / 2147483648.0 - 1.0)}
+    }
+}
+
 # KNOWN ANSWERS
 test fit-exact {level, tone and its phase read exactly on the fit's own poles} -body {
     set fit [measure::restart_fit [restart_record 160 10 0.2 {{1000.0 40e-6 0.7}} $unit_poles $ringing] \
@@ -96,17 +107,17 @@ test fit-without-pole-error-terms {without the first-order pole terms the same r
     expr {$worst > 1.0}
 } -result 1
 
-test fit-pole-error-passband {100 Hz gain within 0.005 dB from 200 samples opening 16 samples in} -body {
+test fit-pole-error-passband {100 Hz gain within 0.002 dB from 300 samples opening 16 samples in, with 5 uV of noise} -body {
     set worst 0.0
     foreach factor {1.01 0.99} {
-        foreach phase {0.0 2.0 4.0} {
-            set fit [measure::restart_fit [restart_record 200 16 0.25 [list [list 100.0 0.28 $phase]] [moved $unit_poles $factor] $ringing] \
+        foreach phase {0.0 1.6 3.1 4.7} {
+            set fit [measure::restart_fit [noisy [restart_record 300 16 0.25 [list [list 100.0 0.28 $phase]] [moved $unit_poles $factor] $ringing] 99] \
                 -poles $unit_poles -tones 100.0 -fs 20000.0]
             set gain [expr {20.0 * log10([lindex [measure::fitted_tone $fit 100.0] 0] / 0.28) - 20.0 * log10([dict get $fit level] / 0.25)}]
             set worst [expr {max($worst, abs($gain))}]
         }
     }
-    expr {$worst < 0.005}
+    expr {$worst < 0.002}
 } -result 1
 
 test fit-pole-error-offset {a 0.4 mV offset within 2 uV from 48 samples under 3 mV of ringing} -match near -body {
@@ -126,17 +137,6 @@ test fit-pole-error-offset-plain {without the first-order pole terms, 0.4 mV wit
     }
     expr {$worst < 25e-6}
 } -result 1
-
-# NOISE
-# A simulated record also holds what no term of the fit describes, a few
-# microvolts of it. A fixed-seed uniform noise of 5 uV rms stands in for that,
-# so that a fit whose terms nearly span each other shows its error.
-proc noisy {record seed} {
-    lmap x $record {
-        set seed [expr {(1103515245 * $seed + 12345) % 2147483648}]
-        expr {$x + 5e-6 * sqrt(3.0) * (2.0 * $seed / 2147483648.0 - 1.0)}
-    }
-}
 
 test fit-pole-error-stopband-noise {with 5 uV of noise the 1 kHz tone stays within 0.5 dB} -body {
     set worst 0.0
