@@ -195,9 +195,13 @@ check: cosim model layout test-seq test
 		[ -n "$$start" ] && [ -n "$$end" ] || { echo "$$run: no times"; status=1; continue; }; \
 		awk -v run="$${run#$(BUILD)/signoff/}" -v s="$$start" -v e="$$end" 'BEGIN { printf "%-45s %6.0f s\n", run, e - s }'; \
 	done; \
-	echo "== CPU of the transients"; \
-	awk '/^cpu_s = / { split(FILENAME, part, "/"); printf "%-45s %8.1f s\n", part[3] "/" part[5] "/" part[6], $$3; sum += $$3; runs++ } \
-		END { printf "total of %d bench runs %8.1f s\n", runs, sum }' $(BUILD)/signoff/*/spec/*/*/command.log || status=1; \
+	echo "== CPU of the transients, as each command bench under $(BUILD)/signoff printed it"; \
+	logs=$$(find $(BUILD)/signoff -name command.log | sort); \
+	if [ -z "$$logs" ]; then echo "no bench logs"; status=1; else \
+		awk '/^cpu_s = / { run = FILENAME; sub("^$(BUILD)/signoff/", "", run); sub("/command.log$$", "", run); \
+				printf "%-60s %8.1f s\n", run, $$3; sum += $$3; runs++ } \
+			END { printf "total of %d bench runs %8.1f s\n", runs, sum }' $$logs || status=1; \
+	fi; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

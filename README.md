@@ -4,7 +4,7 @@ LAPIS is a self-calibrating fourth-order switched-capacitor low-pass filter for 
 
 Two Fleischer-Laker biquads in cascade hold two fully differential folded-cascode OTAs each. Every OTA has a switched-capacitor CMFB and a 5-bit current trim DAC. At reset release a SystemVerilog sequencer closes every short for 16 cycles, then searches each trim in turn, bit by bit. In each trial the open OTA integrates its offset for one cycle, half with the trial code and half with its complement, and one StrongARM latch reads the sign, so the search ends within half a trim step of the null. The filter starts 60 cycles after release.
 
-The first biquad is drawn in Magic from the kit's device generators (layout/, `make layout`), and sign-off simulates its extracted netlist. The rest of the circuit is simulated from its schematic. A sampled charge model of both biquads (model/, SystemVerilog built by Verilator) holds the response from 1 Hz to 10 kHz and the distortion at every corner, with its OTA tables simulated at that corner, and the sequencer has its own testbench, a gate-level reset test and a run through the kit's OpenROAD flow (flow/).
+The first biquad is drawn in Magic from the kit's device generators (layout/, `make layout`), and sign-off simulates its extracted netlist. The rest of the circuit is simulated from its schematic. A sampled charge model of both biquads (model/, SystemVerilog built by Verilator) holds the response from 1 Hz to 10 kHz and the distortion at every corner. It gives the output at the end of phase 1, where the ADC samples it, and takes its OTA tables and each section's static transfer from transistor simulations at that corner. The sequencer has its own testbench, a gate-level reset test and a run through the kit's OpenROAD flow (flow/).
 
 ![lapis_bq1 as drawn, 544 x 341 um](doc/lapis_bq1_layout.png)
 
@@ -76,7 +76,7 @@ Sign-off runs 6,492 whole-circuit cycles. The atten bench adds a DC sweep of one
 On a fresh machine of the project's kind (the SKY130 kit under `$PDK_ROOT`, ngspice, Verilator, Icarus, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME`, Magic, Netgen, KLayout and signoff on the path):
 
 ```
-make sim      # the whole filter at tt, first biquad extracted, sequencer co-simulated; prints its figures
+make sim      # atten, passband and idd side by side at tt, first biquad extracted; SIM_TIME
 make check    # what CI runs: builds the co-simulation and the layout, runs every test, then signoff on every configuration
 ```
 
@@ -92,7 +92,8 @@ make check    # what CI runs: builds the co-simulation and the layout, runs ever
 | `make blocks` | the review's block benches at the three corners |
 | `make crossed` | the block benches at seven crossed corners (doc/blocks.md) |
 | `make review` | the tone-off floor, the raw offset after 150 and 300 cycles of reset, and calibration at -40 C read at 85 C |
-| `make records` | each shortened sign-off record once more at full length |
+| `make records` | each sign-off record run on to full settling at tt, with the restart fit's figure beside the settled one |
+| `make thd` | the 30 Hz full-scale tone on the whole circuit at tt, harmonics 2 to 5, about 1,270 periods on one core |
 | `make cpu` | CPU of one clock cycle, extracted against schematic |
 | `make sweep` | every sign-off bench at every corner, one run at a time |
 | `make test-seq` | the sequencer testbench in Icarus, with the trim DAC of today's OTA |
@@ -102,7 +103,7 @@ make check    # what CI runs: builds the co-simulation and the layout, runs ever
 
 The project is judged by `signoff`, which the project needs installed (`signoff help`). Two configurations are run, each including the project's copy of its locked limits:
 
-- `signoff/lapis.toml` (kind models) simulates every bench of the whole circuit and its blocks at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the first biquad extracted, and runs the model at each corner. The sequencer's testbench (seq), its gate-level reset test (seq_reset) and its OpenROAD flow (flow) run once, with no corner. It plants three faults: p1b driven from the clock input, caught by phase_gap; four K5 units of the first biquad given to K1, caught by the model's ripple; and the latch sense inverted for one OTA, caught by the sequencer bench.
+- `signoff/lapis.toml` (kind models) simulates every bench of the whole circuit and its blocks at the corners tt (1.80 V, 27 C), ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 85 C), with the first biquad extracted, and runs the model at each corner. The sequencer's testbench (seq), its gate-level reset test (seq_reset) and its OpenROAD flow (flow) run once, with no corner. It plants three faults: p1b driven from the clock input, caught by phase_gap; four K5 units of the first biquad given to K1, caught by the model's ripple; and the inversion of the stored MSB put on the LSB trial in the sequencer, caught by the sequencer bench.
 - `signoff/lapis_bq1.toml` (kind analog) holds the drawn first biquad to DRC, LVS and extraction, runs its static linearity on the extracted netlist, and plants the open-via layout fault.
 
 Only a run that ends in SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the list in `signoff/pending`, which CI prints and which holds each unmet or unbuilt row, part and planted fault with its reason.

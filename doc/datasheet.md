@@ -1,6 +1,6 @@
 # LAPIS datasheet
 
-LAPIS is a fourth-order switched-capacitor low-pass filter for the rate channel of a vibratory gyroscope interface, built from the SKY130 1.8 V devices. It follows the synchronous demodulator and its RC anti-alias filter, passes 100 Hz, and attenuates everything from 1 kHz up by at least 60 dB. The response is inverse Chebyshev, sampled at 20 kHz, with unity DC gain and its zeros at 1081 Hz and 2498 Hz.
+LAPIS is a fourth-order switched-capacitor low-pass filter for the rate channel of a vibratory gyroscope interface, built from the SKY130 1.8 V devices. It follows the synchronous demodulator and its RC anti-alias filter, passes 100 Hz, and attenuates everything from 1 kHz up by at least 60 dB. The response is inverse Chebyshev, sampled at 20 kHz, with unity DC gain and its zeros at 1070 Hz and 2446 Hz, where the capacitor units place them (the design's 1081 and 2498 Hz before rounding to whole units).
 
 Two Fleischer-Laker biquads in cascade hold two fully differential folded-cascode OTAs each, with cap_mim_m3_1 arrays and lvt transmission-gate switches. Every OTA has a switched-capacitor CMFB and a 5-bit current trim DAC. At every reset release a sequencer trims the four OTAs in turn against one StrongARM latch and then starts the filter. The first biquad is drawn in Magic, and the whole-circuit figures below are simulated with its extracted netlist.
 
@@ -89,7 +89,7 @@ While reset is asserted the filter runs with every trim at mid-scale, so the unt
 | 19 to 58 | two cycles a trim bit, MSB first, ota1 to ota4 |
 | 59 to 60 | every short closed again, which clears the integrators |
 
-In each trial the selected OTA's output short opens for one cycle, and the OTA integrates its offset open loop, half the cycle with the trial code and half with its complement. The latch then reads the sign, so the search ends within half a trim step of the null. Trim codes run from -16 to 15 about mid-scale, with a step of 0.312 mV at tt. After the last bit the switch phases restart and cal_done rises. The codes hold until the next reset.
+In each trial the selected OTA's output short opens for one cycle, and the OTA integrates its offset open loop, half the cycle with the trial code and half with its complement. The latch then reads the sign, so the search ends within half a trim step of the null. Trim codes run from -16 to 15 about mid-scale, with a step of 0.312 mV at tt (the model bench's DC sweep of lapis_ota, `signoff sim signoff/lapis.toml model --corner tt` on the tree of 469fb5c, schematic). After the last bit the switch phases restart and cal_done rises. The codes hold until the next reset.
 
 The trace below is a whole-circuit run at tt on nominal devices with zero differential input and reset held for the first four cycles, made by `make datasheet` on the tree of 95674ad. Each OTA's code steps through its trials (0 and -1, then 8 and 7, 4 and 3, 2 and 1, 1 and 0) and ends at 0, as expected from the OTA's nominal raw offset at tt (0.156 mV, under half a step). The latch input of each trial reaches tens to hundreds of millivolts, far beyond the latch's own offset. The output stays shorted until ota4, whose outputs are the filter's, is trialled, and cal_done rises 60 cycles after release.
 

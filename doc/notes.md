@@ -93,3 +93,35 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 - **Offset sign.** Each OTA's inverting input faces its positive output through the integrating capacitor (gan to v1p, gbn to outp), so the differential virtual ground gan - gap is minus the OTA's own input, -(Vos + v/A), with Vos the input at zero output as the OTA deck reads it. The model had +Vos. From the first integrator's balance at DC, Vos moves a biquad's output by +(1 + K1/K5) Vos, so 1 mV on the first OTA gives +1.7 mV after the first biquad and +2.43 mV at the output, and tests/model.test now checks the sign.
 - **Units by area.** The unit reader used to skip any capacitor that was not one 4.85 um unit and to average the two halves. It now counts each capacitor's area in units and fails on a remainder, on halves that differ, on m and mult that differ, and on an mf other than the unit count. The merged extraction holds the OTAs' own MIM capacitors (15.7 um, about 10.48 units) on nets named after xa and xb, and those are left out by their nets.
 - **Static transfer.** The parameter file carries a2 to a5 of each section's static transfer, referred to the section's input and applied to both input samples of a cycle. They are zero until a fit from transistor runs fills them, and zero reproduces the model without them.
+
+## CPU room
+
+- **Sign-off over the time that CI allows.** The clean-clone run of 2af7c43 took 87 minutes (32,300 CPU seconds), with 6,492 whole-circuit periods, and the passband record alone held one core for about 50 minutes. Every record waited 130 to 280 samples after a restart for the slowest pole (radius 0.980, about 50 samples a time constant) to die away before it was read. The records are now read by a least-squares fit of the level, the tones and the free response of the two pole pairs that the capacitor units give (scripts/measure.tcl, restart_fit), from windows that open 2 to 16 samples after the restart. Each pole pair also gets the terms n r^n cos and n r^n sin, the first order of an error in its radius and angle. On synthetic records with the poles 1% away (tests/restart_fit.test) the fit reads an 80 dB tone within 0.05 dB from 160 samples, a 100 Hz gain within 0.005 dB from 200, and an offset within 2 uV from 48. Sign-off now runs 3,142 periods of the clock pin of whole-circuit simulation: cal 12 x 169, atten 3 x 239, passband 285, idd 72, cpu 2 x 20. The longest run is the passband record.
+- **Pole terms that trade the level for the ringing.** A first short run of the atten bench with a 40-sample window (a copy of the tree, not kept) read the DC level as 0.191 V with the first-order pole terms and 0.2006 V without them. Over a window shorter than a time constant, where the output is still rising from zero, n r^n and r^n nearly span a constant, and the level becomes an extrapolation. atten (160 samples) and passband (200) keep the terms. The cal bench reads its offsets from 48 samples without them, which costs at most 25 uV with the poles 1% away (tests/restart_fit.test). A noise of 5 uV rms on the synthetic records, standing for what no term describes, moves the 80 dB tone by at most 0.5 dB.
+- **Full-length checks.** `make records` on the tree of 469fb5c ran each record on to full settling at tt and printed the fit's figure from the short window beside a settled reading of the same record (Hann window over whole periods, or a 20-cycle mean, after 232 to 500 samples):
+
+  | Figure | Restart fit, short window | Settled, same record | Allowed difference |
+  |---|---|---|---|
+  | atten_1k_db | 80.07 dB | 80.05 dB | 0.3 dB |
+  | dc_gain_db | 0.0218 dB | 0.0220 dB | 0.02 dB |
+  | gain_100_db | PASSBAND_FIT dB | PASSBAND_FULL dB | 0.02 dB |
+  | offset_raw_mv, samples 1 and 2 | 1.7635, 2.8911 mV | 1.7944, 2.8941 mV | 0.05 mV |
+  | offset_mv, samples 1 and 2 | 0.1415, 0.1568 mV | 0.1347, 0.1605 mV | 0.05 mV |
+  | ota_residual_mv, samples 1 and 2 | 0.0638, 0.1265 mV | 0.0637, 0.1266 mV | 0.05 mV |
+
+  The raw offset is now read settled, where the 130-cycle read of before lay 2.4 to 2.9% short, and the miss of the review run on the raw offset after 150 and 300 cycles of reset no longer bears on a figure.
+- **Integration method.** The whole-circuit records still use gear with forced steps after each rising clock edge. Trapezoidal integration would cost about 0.88 of gear's CPU a period, but it was not tried, because the period budget is met without it and every latch decision at every corner and sample would first have to be shown to hold with it.
+- **CPU of the plain decks.** ngspice's rusage in this build gives clock times only, so the clocks, stability and start-up decks print no CPU seconds and are not in the sum that `make check` prints. Their transients are short (block circuits, a few periods).
+
+## Distortion
+
+- **The model's distortion rested on the OTA's gain table.** The model gave -100.7 dBc at 30 Hz and full scale, from the OTA's gain falling with swing alone, while the extracted first biquad's INL of 0.0092% implied -75 to -85 dBc. The model bench now simulates both biquads at its corner at seven DC levels each (scripts/transfer.tcl), every level from cleared integrators and read by the restart fit on the section's own pole pair, fits a cubic through them, and gives the model each section's static transfer referred to its input. At tt it read a3 = 5.1e-4 /V^2 for the first section and a2 = 2.6e-4 /V, a3 = 6.9e-4 /V^2 for the second, and the model's THD moved from -100.7 to -81.4 dBc (`signoff sim signoff/lapis.toml model --corner tt`, tree of 469fb5c). The section transient costs 421 periods at 1.0 s of CPU a period, about a quarter of a whole-circuit period.
+- **A staircase is not a set of settled levels.** The first transfer deck stepped each section through its seven levels in one staircase of 24 periods a step. The sections were still moving by 10 mV a period at each step, the fit had to extrapolate each level, and the levels lay up to 0.6 mV off any smooth curve, which gave a3 = -0.024 /V^2 and -53 dBc of HD3 (a copy of the tree, not kept). Every level now starts from cleared integrators, so what the fit leaves of the step scales with the level and goes into the linear term, and the cubic's residuals stay under a few microvolts.
+- **The distortion record over one tone period.** The first `make thd` (tree of dd8d438) read the harmonics from 667 samples, one period of 30 Hz, and printed -49.2 dBc with the drift term and -61.3 dBc without it. Over one period a straight drift is nearly a sum of the harmonics, and the second and fifth harmonics lie near the angles of the pole pairs (66 and 158 Hz), so the fit traded them against each other. On synthetic records with 5 uV of noise the one-period window missed harmonics near -85 dBc by more than 3 dB, and 1,000 samples read them within 0.5 dB (tests/restart_fit.test). The distortion bench now reads 1,000 samples.
+- **Distortion on transistors.** THD_RESULT
+
+## Bench loads and capacitor mismatch
+
+- **MIM mismatch and its library.** We added mf equal to the unit count beside m and mult on every capacitor of the biquads and in the merged extraction, because the kit's ngspice library (libs.ref, `tt_mm`) divides a unit's mismatch by mf. The combined library that signoff simulates divides it by mult, which every capacitor already carried, so its sign-off runs drew the right sigma before and after. In a deck of 25 capacitors a group at tt, the ngspice library drew 0.48 to 0.61% for a 219-unit capacitor without mf and 0.031 to 0.048% with it, against 0.039% expected; the combined library drew 0.006 to 0.008% either way. The two libraries also disagree on a unit's sigma, 0.58% against 0.094%.
+- **Start-up with the OTAs as load.** Fed into four whole OTAs instead of one ideal source, the bias takes 8.1 us to settle after the fast ramp at tt and 10.2 us at ss_cold, -40 C, against 1.4 and 2.1 us before. The OTAs' gate capacitance on each current line is charged by about 0.5 uA. The limit is 100 us.
+- **Clock phases at their estimated loads.** At the 100 fF a switch phase and 40 fF a CMFB phase that lapis_top estimates, the switch turn-off edges at tt are 3.3 ns on p1 and p2 and 5.5 ns on p1b and p2b, against 1.85 and 3.2 ns at the bench's earlier loads, and the least gap at ff_hot is 16.9 ns. The comments of lapis_clkgen that quote 3 ns edges stand for the earlier loads, and the generator itself is a set of NOR ramps where the specification names a cross-coupled NAND generator. Both are left for the rebuild of the clock generator.
