@@ -174,9 +174,9 @@ sweep: cosim layout
 # The plots of doc/datasheet.md from a model run and a whole-circuit calibration
 # trace at tt, about 11 minutes on one core, with gnuplot (Debian's gnuplot-nox).
 # The transistor points are the tt figures of atten_1k and passband_100 in the
-# clean-clone `make check` of 95674ad.
+# clean-clone `make check` of fac83de.
 datasheet: cosim model layout
-	tclsh scripts/datasheet.tcl -atten_1k 80.19 -passband_100 -0.1127
+	tclsh scripts/datasheet.tcl -atten_1k 80.07 -passband_100 -0.1023
 
 # CONTINUOUS INTEGRATION
 # The configurations run side by side, each into its own log, printed in turn.

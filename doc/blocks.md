@@ -1,6 +1,6 @@
 # Block benches
 
-These benches check single blocks against the plan's budgets and the review's findings. They gate nothing in sign-off; `make blocks` runs them, one bench and corner a run, through `signoff sim benches/blocks.toml BENCH --corner CORNER`. Every figure here comes from that run on the schematic, nominal devices, on the cells of commit 595f639, unless it says otherwise. Since then lapis_bias has taken a larger PTAT share of its output current, which lifts the OTA's unity-gain frequency at the two crossings where it missed; its ota_block and ota_trim figures at all ten corners are under "What we did about it" at the end, and the other tables stand for the older bias.
+These benches check single blocks against the plan's budgets and the review's findings. They gate nothing in sign-off; `make blocks` runs them, one bench and corner a run, through `signoff sim benches/blocks.toml BENCH --corner CORNER`. Every figure here comes from that run on the schematic, nominal devices, on the cells of commit 595f639, unless it says otherwise. Since then lapis_bias has taken a larger PTAT share of its output current, which lifts the OTA's unity-gain frequency at the two crossings where it missed; its ota_block and ota_trim figures at all ten corners are under "What we did about it" at the end, and the other tables stand for the older bias. The clocks and start-up benches now load their blocks as lapis_top does (the phases with 100 and 40 fF and the real switch gates, each bias output with a whole lapis_ota); their figures at the three locked corners are in doc/datasheet.md, from the clean-clone run of fac83de, and the crossed-corner tables below stand for the earlier loads.
 
 ## OTA in its integrator network (benches/ota_block.sp)
 

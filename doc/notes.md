@@ -96,15 +96,15 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 
 ## CPU room
 
-- **Sign-off over the time that CI allows.** The clean-clone run of 2af7c43 took 87 minutes (32,300 CPU seconds), with 6,492 whole-circuit periods, and the passband record alone held one core for about 50 minutes. Every record waited 130 to 280 samples after a restart for the slowest pole (radius 0.980, about 50 samples a time constant) to die away before it was read. The records are now read by a least-squares fit of the level, the tones and the free response of the two pole pairs that the capacitor units give (scripts/measure.tcl, restart_fit), from windows that open 2 to 16 samples after the restart. Each pole pair also gets the terms n r^n cos and n r^n sin, the first order of an error in its radius and angle. On synthetic records with the poles 1% away (tests/restart_fit.test) the fit reads an 80 dB tone within 0.05 dB from 160 samples, a 100 Hz gain within 0.005 dB from 200, and an offset within 2 uV from 48. Sign-off now runs 3,142 periods of the clock pin of whole-circuit simulation: cal 12 x 169, atten 3 x 239, passband 285, idd 72, cpu 2 x 20. The longest run is the passband record.
-- **Pole terms that trade the level for the ringing.** A first short run of the atten bench with a 40-sample window (a copy of the tree, not kept) read the DC level as 0.191 V with the first-order pole terms and 0.2006 V without them. Over a window shorter than a time constant, where the output is still rising from zero, n r^n and r^n nearly span a constant, and the level becomes an extrapolation. atten (160 samples) and passband (200) keep the terms. The cal bench reads its offsets from 48 samples without them, which costs at most 25 uV with the poles 1% away (tests/restart_fit.test). A noise of 5 uV rms on the synthetic records, standing for what no term describes, moves the 80 dB tone by at most 0.5 dB.
-- **Full-length checks.** `make records` on the tree of 469fb5c ran each record on to full settling at tt and printed the fit's figure from the short window beside a settled reading of the same record (Hann window over whole periods, or a 20-cycle mean, after 232 to 500 samples):
+- **Sign-off over the time that CI allows.** The clean-clone run of 2af7c43 took 87 minutes (32,300 CPU seconds), with 6,492 whole-circuit periods, and the passband record alone held one core for about 50 minutes. Every record waited 130 to 280 samples after a restart for the slowest pole (radius 0.980, about 50 samples a time constant) to die away before it was read. The records are now read by a least-squares fit of the level, the tones and the free response of the two pole pairs that the capacitor units give (scripts/measure.tcl, restart_fit), from windows that open 2 to 16 samples after the restart. Each pole pair also gets the terms n r^n cos and n r^n sin, the first order of an error in its radius and angle. On synthetic records with the poles 1% away (tests/restart_fit.test) the fit reads an 80 dB tone within 0.05 dB from 160 samples, a 100 Hz gain within 0.002 dB from 300 with 5 uV of noise, and an offset within 25 uV from 48 without the first-order terms. Sign-off now runs 3,242 periods of the clock pin of whole-circuit simulation: cal 12 x 169, atten 3 x 239, passband 385, idd 72, cpu 2 x 20. The longest run is the passband record.
+- **Pole terms that trade the level for the ringing.** A first short run of the atten bench with a 40-sample window (a copy of the tree, not kept) read the DC level as 0.191 V with the first-order pole terms and 0.2006 V without them. Over a window shorter than a time constant, where the output is still rising from zero, n r^n and r^n nearly span a constant, and the level becomes an extrapolation. atten (160 samples) and passband (300) keep the terms. The passband bench first read 200 samples, one tone period, and printed -0.1168 dB against -0.1028 dB settled on the same record (`make records`, tree of 469fb5c): 100 Hz lies between the angles of the two pole pairs, and over one period the first-order terms traded with the tone. Over 300 samples the bench printed -0.1023 dB against -0.1028 dB settled (`signoff sim benches/blocks.toml passband_full --corner tt`, tree of fac83de), and the run is 385 periods long, under the 400 that one run may take. The cal bench reads its offsets from 48 samples without them, which costs at most 25 uV with the poles 1% away (tests/restart_fit.test). A noise of 5 uV rms on the synthetic records, standing for what no term describes, moves the 80 dB tone by at most 0.5 dB.
+- **Full-length checks.** `make records` on the tree of 469fb5c ran each record on to full settling at tt and printed the fit's figure from the short window beside a settled reading of the same record (Hann window over whole periods, or a 20-cycle mean, after 232 to 500 samples). The passband record was run again with its 300-sample window on the tree of fac83de (`signoff sim benches/blocks.toml passband_full --corner tt`):
 
   | Figure | Restart fit, short window | Settled, same record | Allowed difference |
   |---|---|---|---|
   | atten_1k_db | 80.07 dB | 80.05 dB | 0.3 dB |
   | dc_gain_db | 0.0218 dB | 0.0220 dB | 0.02 dB |
-  | gain_100_db | PASSBAND_FIT dB | PASSBAND_FULL dB | 0.02 dB |
+  | gain_100_db | -0.1023 dB | -0.1028 dB | 0.02 dB |
   | offset_raw_mv, samples 1 and 2 | 1.7635, 2.8911 mV | 1.7944, 2.8941 mV | 0.05 mV |
   | offset_mv, samples 1 and 2 | 0.1415, 0.1568 mV | 0.1347, 0.1605 mV | 0.05 mV |
   | ota_residual_mv, samples 1 and 2 | 0.0638, 0.1265 mV | 0.0637, 0.1266 mV | 0.05 mV |
@@ -115,10 +115,11 @@ Each design failure met while building LAPIS, with its cause and the fix. Newest
 
 ## Distortion
 
-- **The model's distortion rested on the OTA's gain table.** The model gave -100.7 dBc at 30 Hz and full scale, from the OTA's gain falling with swing alone, while the extracted first biquad's INL of 0.0092% implied -75 to -85 dBc. The model bench now simulates both biquads at its corner at seven DC levels each (scripts/transfer.tcl), every level from cleared integrators and read by the restart fit on the section's own pole pair, fits a cubic through them, and gives the model each section's static transfer referred to its input. At tt it read a3 = 5.1e-4 /V^2 for the first section and a2 = 2.6e-4 /V, a3 = 6.9e-4 /V^2 for the second, and the model's THD moved from -100.7 to -81.4 dBc (`signoff sim signoff/lapis.toml model --corner tt`, tree of 469fb5c). The section transient costs 421 periods at 1.0 s of CPU a period, about a quarter of a whole-circuit period.
-- **A staircase is not a set of settled levels.** The first transfer deck stepped each section through its seven levels in one staircase of 24 periods a step. The sections were still moving by 10 mV a period at each step, the fit had to extrapolate each level, and the levels lay up to 0.6 mV off any smooth curve, which gave a3 = -0.024 /V^2 and -53 dBc of HD3 (a copy of the tree, not kept). Every level now starts from cleared integrators, so what the fit leaves of the step scales with the level and goes into the linear term, and the cubic's residuals stay under a few microvolts.
+- **The model's distortion rested on the OTA's gain table.** The model gave -100.7 dBc at 30 Hz and full scale, from the OTA's gain falling with swing alone, while the extracted first biquad's INL of 0.0092% implied -75 to -85 dBc. The model bench now simulates both biquads at its corner at seven DC levels each (scripts/transfer.tcl), every level from cleared integrators and read by the restart fit on the section's own pole pair, fits a cubic through them, and gives the model each section's static transfer referred to its input. In the clean-clone run of fac83de the model read -87.6 dBc at tt, -72.5 dBc at ss_cold and -94.0 dBc at ff_hot, against -100.7, -99.7 and -101.7 dBc from the gain table alone (thd_gain_table_dbc). The section deck costs 461 periods at about 1 s of CPU a period, about a fifth of a whole-circuit period.
+- **A staircase is not a set of settled levels.** The first transfer deck stepped each section through its seven levels in one staircase of 24 periods a step. The sections were still moving by 10 mV a period at each step, the fit had to extrapolate each level, and the levels lay up to 0.6 mV off any smooth curve, which gave a3 = -0.024 /V^2 and -53 dBc of HD3 (a copy of the tree, not kept). Every level now starts from cleared integrators, so what the fit leaves of the step scales with the level and goes into the linear term.
+- **Levels read while the bias settled.** The next deck opened its first level at the start of the transient. Both sections then read their second level about 80 uV above a cubic through the others, alike, and the cubic took a3 = 5.1e-4 and 6.9e-4 /V^2 from that (`signoff sim signoff/lapis.toml model --corner tt`, tree of 469fb5c, model THD -81.4 dBc). The bias and the switched-capacitor CMFB were still settling from the start. The deck now holds every short closed for 40 periods before the first level, the residuals of the cubic fell from 90 to 26 uV, and the model's THD at tt to -87.6 dBc.
 - **The distortion record over one tone period.** The first `make thd` (tree of dd8d438) read the harmonics from 667 samples, one period of 30 Hz, and printed -49.2 dBc with the drift term and -61.3 dBc without it. Over one period a straight drift is nearly a sum of the harmonics, and the second and fifth harmonics lie near the angles of the pole pairs (66 and 158 Hz), so the fit traded them against each other. On synthetic records with 5 uV of noise the one-period window missed harmonics near -85 dBc by more than 3 dB, and 1,000 samples read them within 0.5 dB (tests/restart_fit.test). The distortion bench now reads 1,000 samples.
-- **Distortion on transistors.** THD_RESULT
+- **Distortion on transistors.** `make thd` on the tree of b68a953 read -83.4 dBc at tt with the first biquad extracted: HD2 -108.5, HD3 -86.1, HD4 -110.3 and HD5 -86.8 dBc, with a drift of 3e-9 V a sample. Each biquad alone at its own full-scale 30 Hz level, in the static-transfer deck with tones in place of the levels (a copy of the tree, not kept), read -91.8 dBc (HD3 -93.5, HD5 -97.0 dBc) for the first and -88.9 dBc (HD3 -92.2, HD5 -91.7 dBc) for the second. Their third harmonics add to at most -86.8 dBc, near the whole circuit's -86.1, so the sections' own curvature is the mechanism, and the model's cubic carries it. The model reads 4.2 dB less distortion than the transistors, most of it the fifth harmonic, which a cubic leaves out. The review of 2af7c43 had read -79.3 to -80.5 dBc with HD2 near -87 dBc from one tone period of a record of its own, and the one-period read of our first record gave a similar second harmonic, which the 1,000-sample read does not show.
 
 ## Bench loads and capacitor mismatch
 
