@@ -95,7 +95,7 @@ While reset is asserted the filter runs with every trim at mid-scale, so the unt
 
 In each trial the selected OTA's output short opens for one cycle, and the OTA integrates its offset open loop, half the cycle with the trial code and half with its complement. The latch then reads the sign, so the search ends within half a trim step of the null. Trim codes run from -16 to 15 about mid-scale, with a step of 0.312 mV at tt (the model bench's DC sweep of lapis_ota, `signoff sim signoff/lapis.toml model --corner tt` on the tree of 469fb5c, schematic). After the last bit the switch phases restart and cal_done rises. The codes hold until the next reset.
 
-The trace below is a whole-circuit run at tt on nominal devices with zero differential input and reset held for the first four cycles, made by `make datasheet` on the tree of 95674ad. Each OTA's code steps through its trials (0 and -1, then 8 and 7, 4 and 3, 2 and 1, 1 and 0) and ends at 0, as expected from the OTA's nominal raw offset at tt (0.156 mV, under half a step). The latch input of each trial reaches tens to hundreds of millivolts, far beyond the latch's own offset. The output stays shorted until ota4, whose outputs are the filter's, is trialled, and cal_done rises 60 cycles after release.
+The trace below is a whole-circuit run at tt on nominal devices with zero differential input and reset held for the first four cycles, made by `make datasheet` on the tree of fac83de. Each OTA's code steps through its trials (0 and -1, then 8 and 7, 4 and 3, 2 and 1, 1 and 0) and ends at 0, as expected from the OTA's nominal raw offset at tt (0.156 mV, under half a step). The latch input of each trial reaches tens to hundreds of millivolts, far beyond the latch's own offset. The output stays shorted until ota4, whose outputs are the filter's, is trialled, and cal_done rises 60 cycles after release.
 
 ![Calibration at tt, whole circuit with the first biquad extracted](calibration.png)
 
